@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/alder_margin.toml
+CORNER ?= ss
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlist read-typ corners benches test clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem; CI runs with an empty HOME
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+-include mk/*.mk
+
+read-typ: all
+	signoff sim $(CONFIG) read --corner tt
+
+corners: all
+	signoff sim $(CONFIG) read snm write_trip sa_offset screen leakage delay_line
+
+# regenerate the typed-out benches after a change to their generators
+benches:
+	python3 bench/gen_read.py > bench/read.sp
+	python3 bench/gen_leakage.py > bench/leakage.sp
+
+test: all
+	python3 -m pytest -q tests
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

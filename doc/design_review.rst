@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification, the plan and the locked limits, and who worked concrete cases
+through it by hand. A second review of the plan added cases 10 and 11. Each
+fault below is fixed in the circuits or the controller, and the last column
+names the test or run that covers it. A run named as pending is listed in
+``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A delay line biased from CLK stays fired through the low phase, so on
+       the second read SAE follows RSTART within 0.15 ns, before the wordline
+       is at half swing, and about half the bits read wrong. Restarting the
+       bias each cycle costs 0.3 to 0.8 ns at tt.
+     - high
+     - The bias is enabled by EN. Every stage resets through an unstarved
+       device while RSTART is low, and SAE is the selected tap ANDed with
+       RSTART.
+     - ``delay_line`` bench, two reads at every code, every corner; ``read``
+       bench reads 2 to 16
+   * - 2
+     - An output latch fed straight from the latch drains follows the
+       bitline with the isolation on, so Q switches before SAE, access
+       ignores CODE, and a write changes Q.
+     - high
+     - The output latch is set and reset through NAND2 gates qualified by
+       SAE.
+     - ``read`` bench read-write-read (Q is sampled during the write);
+       access at code 5 against code 3 (pending)
+   * - 3
+     - The controller compares Q at the rising edge that starts the read,
+       where Q still holds the previous word, so the checkerboard fails at
+       code 5 and the logged address is one read late.
+     - high
+     - Q of a read is compared at the next rising edge. Address, expected
+       word and code travel one read behind, and the code steps only after
+       the last compare of a pass.
+     - ``screen`` bench at every corner; the ``bist_bench`` cases with the
+       model are pending
+   * - 4
+     - With no valid bits a failure at code 5 leaves the reset value as the
+       passing code, an all-pass walk leaves fail_addr 0, and a start below
+       the floor wraps through code 7.
+     - high
+     - done, pass_valid and fail_valid outputs, codes_passed counted, an
+       inclusive floor, no wrap, and an error bit for a start below the
+       floor.
+     - ``bist_bench`` cases, pending until the model exists
+   * - 5
+     - Inputs launched at the falling edge reach the decoder and write
+       driver before WLEN and WEN fall, so a row made of the new and old
+       address halves pulses while the old word is on the bitlines.
+     - medium
+     - Input latches for A, D, WE, EN and CODE, open only while CLK is low
+       and WLEN has fallen.
+     - ``read`` bench write order, in which a glitch lands on a row that
+       already holds another word; the run at ff and ss that records every
+       unselected wordline's peak is pending
+   * - 6
+     - At power-up every cell and output latch settles at its metastable
+       point, and an idle transient from there reads milliamps.
+     - medium
+     - The leakage bench sets every cell by ``.ic`` in a checkerboard and
+       prints no figure when any cell has abs(q - qb) under 0.9 VDD. The
+       model drives Q unknown until the first read.
+     - ``leakage`` bench at ff and tt 37 C with its state check; the
+       ``bist_reset`` run is pending
+   * - 7
+     - A cell-VDD probe misses the access-device leakage from the
+       precharged bitline, and a whole-VDD probe adds about 100 nA of
+       periphery.
+     - medium
+     - array_na is the current in the array ground VSSA, which the column
+       brings out apart from VSS, and macro_na is printed beside it.
+     - ``leakage`` bench
+   * - 8
+     - A write trip aimed at 400 mV at tt falls to 170 mV at sf, where mean
+       minus 4 sigma is about 70 mV.
+     - high
+     - A long pull-up and a tt mean near 510 mV, with targets of at least
+       210 mV at sf and at most 670 mV at fs, and SNM checked at fs.
+     - ``write_trip`` with 40 samples at every corner and the locked write
+       trip goals
+   * - 9
+     - Priced at the idle floor, CI took 240 to 390 CPU minutes, over the
+       120-minute limit on a 2-core machine.
+     - high
+     - CI is capped at 200 CPU minutes with a per-bench table, a 50 ps
+       maximum step, sa_offset by bisection of short transients, and faults
+       aimed at short benches.
+     - CPU time of every bench from its logs, recorded in
+       ``doc/cpu_time.rst``
+   * - 10
+     - The screen reads each cell with one data value, so a cell weak on one
+       side passes, and with A[3] stuck low rows 8 to 15 alias rows 0 to 7,
+       which hold the same words, so half the memory passes unread.
+     - high
+     - At every code the screen runs a march element: read the pattern,
+       write its complement, read the complement, at each address, with the
+       address order reversed at each code. Both polarities are read at
+       every code, and an aliased row is caught because its twin was
+       rewritten first. The model is to carry two read currents per cell.
+     - ``screen`` bench; the stuck-address and one-sided weak cell cases
+       come with ``bist_bench`` and the model, pending
+   * - 11
+     - Once the column is drawn, a read bench on the schematic column with
+       its estimated loads removed gives a better access time than the
+       extracted slice, and no run puts the extracted slice back into the
+       macro.
+     - high
+     - The schematic column keeps its estimated wire loads. The read bench
+       is to instantiate the extracted column sixteen times, and to fail
+       when that netlist is missing.
+     - pending until the column is drawn
