@@ -7,7 +7,7 @@ CORNER ?= ss
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist read-typ corners benches test clean
+.PHONY: all netlist read-typ corners schematics benches test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -25,6 +25,11 @@ read-typ: all
 
 corners: all
 	signoff sim $(CONFIG) read snm write_trip sa_offset screen leakage delay_line
+
+# leaf schematics typed out from their device tables (the bitcell is drawn by hand)
+TABLES := $(wildcard xschem/tables/*.txt)
+schematics:
+	for table in $(TABLES); do python3 xschem/typeout.py $$table > xschem/$$(basename $$table .txt).sch || exit 1; done
 
 # regenerate the typed-out benches after a change to their generators
 benches:

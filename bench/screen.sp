@@ -106,7 +106,7 @@ aresult [done_d pass_valid_d pass_code2_d pass_code1_d pass_code0_d passed3_d pa
 + v(err9) v(err8) v(err7) v(err6) v(err5) v(err4) v(err3) v(err2) v(err1) v(err0)
 
 * 16 writes and three elements of 48 operations end with done at 1685 ns
-.tran 50p 1700n 0 50p
+.tran 50p 1700n 0 200p
 
 .control
 * XSPICE drops trtol to 1 for the whole circuit when A devices are present, which costs about

@@ -41,3 +41,80 @@ which took most of a 6.7-minute run. The bench now starts the transient with
 within the 20 ns before the measurement window. A measure of the difference
 of two node voltages is not supported by ngspice's ``meas find``, so q and
 qb are now found separately.
+
+A 200 ps maximum step keeps the timing
+--------------------------------------
+
+A four-cycle macro deck was run at tt with a 50 ps and a 200 ps maximum step.
+CLK to SAE, CLK to wordline and CLK to Q agreed within 1 ps, and the charge
+of every block's supply within 0.05%, while the 200 ps run needed about half
+the time points.
+
+Write trip read 19 mV low
+-------------------------
+
+The first write-trip bench interpolated the q = qb crossing inside the DC
+jump at the flip. Just before the flip bl was 503.9 mV, just after it
+454.2 mV, because the current through the bitline source resistor reverses,
+and the measure reported 485.3 mV. The bench now takes the bitline voltage at
+the last sweep point that still holds q high, which is good to the 1 mV
+sweep step.
+
+Cell state ignored by the write-trip bench
+------------------------------------------
+
+``.nodeset v(xcell.q)`` did not set the cell, because q is a port of the
+bitcell and the node is the bench's own ``q``. The bench now sets ``v(q)``
+and checks the start state before the sweep.
+
+Bitcell over its standby share
+------------------------------
+
+The first-cut cell (pull-down 0.4 um, access 0.2 um, pull-up 0.15/0.18 um)
+drew 1.70 nA into VSSA at ff, 1.32 V, 85 C, against 1.56 nA a cell. The plan's
+budget had left out the PMOS off current (0.43 nA for the short pull-up) and
+the narrow-width threshold drop of the NMOS. The pull-down was narrowed to
+0.3 um and the pull-up lengthened to 0.4 um, which also lifted the tt write
+trip from 416 mV to 504 mV. The cell now draws 1.18 nA at ff.
+
+Delay line: long first step
+---------------------------
+
+The step from code 0 to code 1 was 575 ps, against about 320 ps for the
+others. The tap multiplexer loaded only the selected tap, and stage 1
+switched its input and reset devices at the same moment. Every tap now has
+its own buffer into the multiplexer, and stage 1's reset gate is tied high,
+since its input is RSTART itself.
+
+Delay line: steps at ss 1.9 times tt
+------------------------------------
+
+With the starved device at the bottom of the stack, node x fell at once to
+the stack level and then crossed the inverter threshold slowly. The starved
+device now sits next to x, so the ramp is linear, and the capacitance on x
+was cut. The ss step is now about 1.7 times the tt step.
+
+Delay line: slow bias settling and the multiplexer
+--------------------------------------------------
+
+The first bias, 12 uA into about 30 fF, settled in 1.34 ns at tt. A
+three-level transmission-gate tree cost 170 ps of the code 0 path (ss code 0
+at 895 ps against 900 ps), and a NAND4 multiplexer gave steps that depended
+on the position in the stack (230 against 275 ps at tt). The multiplexer is
+now one-hot, with one transmission gate a tap.
+
+Delay-line bench operating point
+--------------------------------
+
+The delay-line bench's operating point failed at ss and ff with every node
+at NaN, because the open input latches and the loop from LAT_OPEN through
+WLEN did not converge. The bench gives ``.nodeset`` values to the latch
+outputs.
+
+Read energy over the limit
+--------------------------
+
+The first read bench gave 2.79 pJ a word at tt against 2 pJ. Timing control
+took 0.70 pJ and the columns 1.18 pJ, mostly SAE and PRE_N loads and the
+sense-amplifier drain node, which the isolation joins to the bitline until
+SAE. The attempts that followed are recorded in ``doc/attempts/``.

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 0 0 0 {name=p6 lab=a}
-C {devices/opin.sym} -200 40 0 0 {name=p7 lab=a_t}
-C {devices/opin.sym} -200 80 0 0 {name=p8 lab=a_c}
-C {devices/iopin.sym} -200 120 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -200 160 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=a}
+C {devices/opin.sym} -200 40 0 0 {name=p2 lab=a_t}
+C {devices/opin.sym} -200 80 0 0 {name=p3 lab=a_c}
+C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNINV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=a_c}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=a}

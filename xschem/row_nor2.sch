@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 0 0 0 {name=p6 lab=a_n}
-C {devices/ipin.sym} -200 40 0 0 {name=p7 lab=b_n}
-C {devices/opin.sym} -200 80 0 0 {name=p8 lab=y}
-C {devices/iopin.sym} -200 120 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -200 160 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=a_n}
+C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=b_n}
+C {devices/opin.sym} -200 80 0 0 {name=p3 lab=y}
+C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=a_n}
