@@ -84,6 +84,7 @@ def main():
         print(f".ic v(xmacro.xcore.xcol{column}.xsense.hold_q)=0 v(xmacro.xcore.xcol{column}.xsense.hold_qn)={{vdd}}")
     print()
     print(".save v(clk) i(vdd) " + " ".join(f"v(q{b})" for b in range(16)))
+    print(".save " + " ".join(f"v(xmacro.xcore.wl{row})" for row in range(16)))
     print(f".tran 20p {stop * 1e9:.0f}n 0 200p")
     print()
     print(".control")
@@ -119,6 +120,21 @@ def main():
                     print("end")
         if not we:
             previous = expected
+    # unselected wordlines: a row that is neither this cycle's nor the last cycle's must stay low,
+    # although every input changes exactly at the falling edge while WLEN and WEN are still high
+    print("let wl_worst = 0")
+    for cycle in range(1, len(cycles)):
+        selected = {c[2] for c in cycles[cycle - 1:cycle + 1] if c[0]}
+        for row in range(16):
+            if row in selected:
+                continue
+            print(f"meas tran wlpeak max v(xmacro.xcore.wl{row}) from={cycle * PERIOD * 1e9:.3f}n "
+                  f"to={(cycle + 1) * PERIOD * 1e9:.3f}n")
+            print("if wlpeak > wl_worst")
+            print("let wl_worst = wlpeak")
+            print("end")
+    print("let wl_peak = wl_worst / vfull")
+    print('echo "wl_peak_vdd = $&wl_peak"')
     first, last = reads[1], reads[15]
     print("* read energy: every read cycle but the first, each with its following precharge")
     print(f"meas tran charge integ i(vdd) from={(first * PERIOD + PERIOD / 2) * 1e9:.3f}n "

@@ -118,3 +118,30 @@ The first read bench gave 2.79 pJ a word at tt against 2 pJ. Timing control
 took 0.70 pJ and the columns 1.18 pJ, mostly SAE and PRE_N loads and the
 sense-amplifier drain node, which the isolation joins to the bitline until
 SAE. The attempts that followed are recorded in ``doc/attempts/``.
+
+Screen bench slowed by the XSPICE devices
+-----------------------------------------
+
+With the controller in the deck, ngspice lowers the truncation-error tolerance
+to 1 for the whole circuit whenever XSPICE devices are present, which cost
+about 40% more time points on the transistors. The screen bench sets
+``xtrtol=7``, the value that the other macro benches use.
+
+Screen bench over its CPU share
+-------------------------------
+
+The screen reads both checkerboard polarities at every code, so it runs 16
+writes and three march elements of 48 operations, 166 cycles with the
+pipeline's idle cycles, against 66 in the plan. At tt with a 50 ps maximum
+step it took 82 CPU minutes. With the 200 ps step it is still several times
+the plan's 7 minutes, because a cycle of the macro costs 15 to 25 s rather
+than 6 s. The overrun is open in ``signoff/pending``.
+
+Default reltol stops the read bench at code 3
+---------------------------------------------
+
+Gear integration with the default reltol ran the read bench at code 5 at tt
+in 8.6 CPU minutes, 20% faster than with reltol = 1e-4, but the same bench at
+code 3 stopped with 'timestep too small' at 236 ns, the same place where
+trapezoidal integration had stopped before. Every bench keeps
+reltol = 1e-4.
