@@ -7,7 +7,7 @@ CORNER ?= ss
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist read-typ corners schematics benches test clean
+.PHONY: all netlist read-typ corners schematics benches plots test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -40,6 +40,10 @@ test: all
 	python3 -m pytest -q tests
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# datasheet curves from the last sign-off run (needs matplotlib)
+plots:
+	python3 doc/plots/delay_codes.py build/signoff/alder_margin/spec/delay_line doc/delay_codes.png
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ factor of two for the whole-macro benches.
      - ``signoff sim`` of the read bench at tt, schematic
    * - screen, 16 writes and three march elements of 48 operations
      - 5
-     - SCREEN_CPU
+     - 60 to 70 min with a 200 ps maximum step, five runs side by side (82 min with a 50 ps step)
      - ``signoff sim`` of the screen bench at tt, schematic
    * - snm
      - 200
@@ -50,8 +50,8 @@ factor of two for the whole-macro benches.
 The whole-macro benches cost far more than the plan's 6 s a cycle: each
 cycle takes about 200 time points, and each point about four Newton
 iterations of 20 to 26 ms for the 2,750 devices of the macro, so a cycle
-costs 15 to 23 s on a loaded machine. The screen, which now reads both
+costs 15 to 25 s on a loaded machine. The screen, which now reads both
 checkerboard polarities at every code, runs 160 cycles against the plan's
 66. The plan's cap of 200 CPU minutes for CI is therefore exceeded, which is
 listed as open in ``signoff/pending``; the CI wall time of the last full run
-is CI_WALL.
+was 88 minutes on eight cores (464 CPU minutes), with the five screen runs starting after the seven read runs, about 15 minutes in.

@@ -145,3 +145,26 @@ in 8.6 CPU minutes, 20% faster than with reltol = 1e-4, but the same bench at
 code 3 stopped with 'timestep too small' at 236 ns, the same place where
 trapezoidal integration had stopped before. Every bench keeps
 reltol = 1e-4.
+
+Precharge current is not all bitline leakage of the cells
+---------------------------------------------------------
+
+The check that VSSA carries the cell supply current plus the bitline current
+failed as first posed: at ff, 1.32 V, 85 C the precharge supplied 257 nA and
+the cell supply 194 nA, but VSSA carried 302 nA. The difference is the
+write-driver stacks, whose off NMOS pairs leak 149 nA from the precharged
+bitlines to VSS. VSSA matches the cell supply plus the access-device share of
+a one-cell operating point (0.43 nA a cell) within 1%, so every cell path
+does end in VSSA and the array figure is the right one. The periphery, with
+the write drivers, input latches and drivers, draws 1.47 uA at ff against
+about 100 nA in the plan; that figure is not a limit of the specification.
+
+Delay line after the energy resizing
+------------------------------------
+
+Cutting the delay-line reference to 5.5 uA for read energy raised the tt
+step to 276 ps and code 5 to 1.98 ns after CLK. At ss code 7 now fires
+4.11 ns after CLK, inside the 5 ns high phase but 60 ps past the plan's
+budget line, and the bias settles in 2.3 ns against a budget of 1.0 ns. EN
+rises 5 ns before the first access edge, and the first read after EN
+matches the second within 10 ps at every corner.

@@ -26,8 +26,9 @@ names the test or run that covers it. A run named as pending is listed in
      - The bias is enabled by EN. Every stage resets through an unstarved
        device while RSTART is low, and SAE is the selected tap ANDed with
        RSTART.
-     - ``delay_line`` bench, two reads at every code, every corner; ``read``
-       bench reads 2 to 16
+     - ``delay_line`` bench, two reads at every code, every corner, which
+       also times the first read after EN rises (within 10 ps of the
+       second at every corner); ``read`` bench reads 2 to 16
    * - 2
      - An output latch fed straight from the latch drains follows the
        bitline with the isolation on, so Q switches before SAE, access
@@ -35,8 +36,10 @@ names the test or run that covers it. A run named as pending is listed in
      - high
      - The output latch is set and reset through NAND2 gates qualified by
        SAE.
-     - ``read`` bench read-write-read (Q is sampled during the write);
-       access at code 5 against code 3 (pending)
+     - ``read`` bench read-write-read (Q is sampled during the write).
+       One run of the read bench at code 3 at tt gave an access of 1.62 ns
+       against 2.26 ns at code 5, two delay-line steps apart (655 ps on the
+       ``delay_line`` bench), schematic
    * - 3
      - The controller compares Q at the rising edge that starts the read,
        where Q still holds the previous word, so the checkerboard fails at
@@ -64,8 +67,10 @@ names the test or run that covers it. A run named as pending is listed in
      - Input latches for A, D, WE, EN and CODE, open only while CLK is low
        and WLEN has fallen.
      - ``read`` bench write order, in which a glitch lands on a row that
-       already holds another word; the run at ff and ss that records every
-       unselected wordline's peak is pending
+       already holds another word. The same bench switches every input
+       exactly at the falling edge and prints the highest peak of an
+       unselected wordline (``wl_peak_vdd``, 0.014 VDD at tt, schematic), at
+       every corner of the ``function`` row
    * - 6
      - At power-up every cell and output latch settles at its metastable
        point, and an idle transient from there reads milliamps.
@@ -82,7 +87,13 @@ names the test or run that covers it. A run named as pending is listed in
      - medium
      - array_na is the current in the array ground VSSA, which the column
        brings out apart from VSS, and macro_na is printed beside it.
-     - ``leakage`` bench
+     - ``leakage`` bench. One run at ff with the cell supply and the
+       precharge supply split (schematic) gave 302 nA in VSSA, 194 nA from
+       the cell supply and 257 nA from the precharge. VSSA equals the cell
+       supply plus the access-device share (256 x 0.43 nA from a one-cell
+       operating point) within 1%; the other 149 nA of the precharge current
+       leaks through the write-driver stacks to VSS, so a plain sum of the
+       two supplies would not match
    * - 8
      - A write trip aimed at 400 mV at tt falls to 170 mV at sf, where mean
        minus 4 sigma is about 70 mV.
@@ -99,7 +110,8 @@ names the test or run that covers it. A run named as pending is listed in
        maximum step, sa_offset by bisection of short transients, and faults
        aimed at short benches.
      - CPU time of every bench from its logs, recorded in
-       ``doc/cpu_time.rst``
+       ``doc/cpu_time.rst``. The macro benches still exceed the cap, which
+       is listed as open
    * - 10
      - The screen reads each cell with one data value, so a cell weak on one
        side passes, and with A[3] stuck low rows 8 to 15 alias rows 0 to 7,

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Draws CLK-to-SAE delay against code at every corner from a sign-off run's delay_line logs.
+
+python3 doc/plots/delay_codes.py build/signoff/alder_margin/spec/delay_line doc/delay_codes.png
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CORNERS = ["ff", "tt", "fs", "sf", "ss"]
+
+
+def delays(log):
+    text = log.read_text()
+    found = {int(code): float(value) for code, value in re.findall(r"(?m)^delay_c([0-7])_ps = (\S+)", text)}
+    if sorted(found) != list(range(8)):
+        raise SystemExit(f"{log}: the eight delays are not all there")
+    return [found[code] / 1000 for code in range(8)]
+
+
+def main(folder, output):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for corner in CORNERS:
+        log = Path(folder) / corner / "run.log"
+        if not log.exists():
+            raise SystemExit(f"{log} is missing")
+        axes.plot(range(8), delays(log), marker="o", markersize=3, label=corner)
+    axes.axvline(5, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("CODE")
+    axes.set_ylabel("CLK to SAE (ns)")
+    axes.set_title("sense-enable delay, schematic, second read", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: delay_codes.py RUN_FOLDER OUTPUT")
+    main(*sys.argv[1:])
