@@ -28,6 +28,12 @@ def sequence():
     return cycles
 
 
+def keep_max(value, largest):
+    print(f"if {value} > {largest}")
+    print(f"let {largest} = {value}")
+    print("end")
+
+
 def pwl(levels):
     points = [(0.0, levels[0])]
     for cycle, level in enumerate(levels[1:], start=1):
@@ -115,9 +121,7 @@ def main():
                 if (previous ^ expected) >> bit & 1:
                     print("let tq = -1")
                     print(f"meas tran tq when v(q{bit})=vh cross=1 from={rise * 1e9:.3f}n to={(rise + PERIOD) * 1e9:.3f}n")
-                    print("if tq - tclk > worst")
-                    print("let worst = tq - tclk")
-                    print("end")
+                    keep_max("tq - tclk", "worst")
         if not we:
             previous = expected
     # unselected wordlines: a row that is neither this cycle's nor the last cycle's must stay low,
@@ -130,9 +134,7 @@ def main():
                 continue
             print(f"meas tran wlpeak max v(xmacro.xcore.wl{row}) from={cycle * PERIOD * 1e9:.3f}n "
                   f"to={(cycle + 1) * PERIOD * 1e9:.3f}n")
-            print("if wlpeak > wl_worst")
-            print("let wl_worst = wlpeak")
-            print("end")
+            keep_max("wlpeak", "wl_worst")
     print("let wl_peak = wl_worst / vfull")
     print('echo "wl_peak_vdd = $&wl_peak"')
     first, last = reads[1], reads[15]
