@@ -11,7 +11,7 @@ rwordline wldrive wl 100
 rbitline bldrive bl 100
 rbitlineb bldriveb blb 100
 
-xcell bl blb wl q qb vdd vssa bitcell
+xcell bl blb wl q qb vdd vssa 0 bitcell
 
 * each sweep forces one node. The other force resistor is opened to 1e12 ohm
 * rather than removed, because both sweeps must see the same mismatch draw.

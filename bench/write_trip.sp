@@ -13,7 +13,7 @@ rbitlineb bldriveb blb 100
 * bitline driver, about the on resistance of the write driver stack
 rbitline bldrive bl 1k
 
-xcell bl blb wl q qb vdd vssa bitcell
+xcell bl blb wl q qb vdd vssa 0 bitcell
 
 * the cell must start from q = 1, never from its metastable point
 .nodeset v(q)={vdd} v(qb)=0

@@ -1,50 +1,29 @@
 * column slice: sixteen bitcells, precharge, write driver, sense amplifier
+* the drawn slice, so no wire estimates here: the extraction carries its own
 
 .subckt column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n wen d sae q vdd vss vssa
 
 * cells, row 0 nearest the sense amplifier
-xcell0 bl blb wl0 q0 qb0 vdd vssa bitcell
-xcell1 bl blb wl1 q1 qb1 vdd vssa bitcell
-xcell2 bl blb wl2 q2 qb2 vdd vssa bitcell
-xcell3 bl blb wl3 q3 qb3 vdd vssa bitcell
-xcell4 bl blb wl4 q4 qb4 vdd vssa bitcell
-xcell5 bl blb wl5 q5 qb5 vdd vssa bitcell
-xcell6 bl blb wl6 q6 qb6 vdd vssa bitcell
-xcell7 bl blb wl7 q7 qb7 vdd vssa bitcell
-xcell8 bl blb wl8 q8 qb8 vdd vssa bitcell
-xcell9 bl blb wl9 q9 qb9 vdd vssa bitcell
-xcell10 bl blb wl10 q10 qb10 vdd vssa bitcell
-xcell11 bl blb wl11 q11 qb11 vdd vssa bitcell
-xcell12 bl blb wl12 q12 qb12 vdd vssa bitcell
-xcell13 bl blb wl13 q13 qb13 vdd vssa bitcell
-xcell14 bl blb wl14 q14 qb14 vdd vssa bitcell
-xcell15 bl blb wl15 q15 qb15 vdd vssa bitcell
+xcell0 bl blb wl0 q0 qb0 vdd vssa vss bitcell
+xcell1 bl blb wl1 q1 qb1 vdd vssa vss bitcell
+xcell2 bl blb wl2 q2 qb2 vdd vssa vss bitcell
+xcell3 bl blb wl3 q3 qb3 vdd vssa vss bitcell
+xcell4 bl blb wl4 q4 qb4 vdd vssa vss bitcell
+xcell5 bl blb wl5 q5 qb5 vdd vssa vss bitcell
+xcell6 bl blb wl6 q6 qb6 vdd vssa vss bitcell
+xcell7 bl blb wl7 q7 qb7 vdd vssa vss bitcell
+xcell8 bl blb wl8 q8 qb8 vdd vssa vss bitcell
+xcell9 bl blb wl9 q9 qb9 vdd vssa vss bitcell
+xcell10 bl blb wl10 q10 qb10 vdd vssa vss bitcell
+xcell11 bl blb wl11 q11 qb11 vdd vssa vss bitcell
+xcell12 bl blb wl12 q12 qb12 vdd vssa vss bitcell
+xcell13 bl blb wl13 q13 qb13 vdd vssa vss bitcell
+xcell14 bl blb wl14 q14 qb14 vdd vssa vss bitcell
+xcell15 bl blb wl15 q15 qb15 vdd vssa vss bitcell
 
 * periphery
 xprecharge bl blb pre_n vdd precharge
 xwrite bl blb d wen vdd vss write_driver
 xsense bl blb sae q vdd vss sense_amp
-
-* estimated wire loads until the slice is drawn
-* bitline: 16 cell pitches of 2.4 um on Metal2 at about 0.17 fF/um with coupling, plus
-* 6 um of periphery run; wordline: one 3.6 um cell width of Metal1 and poly per column
-cblwire bl vss 7.5f
-cblbwire blb vss 7.5f
-cwl0 wl0 vss 0.7f
-cwl1 wl1 vss 0.7f
-cwl2 wl2 vss 0.7f
-cwl3 wl3 vss 0.7f
-cwl4 wl4 vss 0.7f
-cwl5 wl5 vss 0.7f
-cwl6 wl6 vss 0.7f
-cwl7 wl7 vss 0.7f
-cwl8 wl8 vss 0.7f
-cwl9 wl9 vss 0.7f
-cwl10 wl10 vss 0.7f
-cwl11 wl11 vss 0.7f
-cwl12 wl12 vss 0.7f
-cwl13 wl13 vss 0.7f
-cwl14 wl14 vss 0.7f
-cwl15 wl15 vss 0.7f
 .ends column
