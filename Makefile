@@ -7,7 +7,7 @@ CORNER ?= ss
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist read-typ corners schematics benches plots test clean
+.PHONY: all netlist read-typ corners crossings schematics benches plots test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -26,6 +26,11 @@ read-typ: all
 corners: all
 	signoff sim $(CONFIG) read snm write_trip sa_offset screen leakage delay_line
 
+# each block's shortest bench once at the crossings of the supply, temperature and passive ranges
+CROSSINGS := ss,ff_hot_low,ss_hot_high,ss_res_bcs,ff_res_wcs
+crossings: all
+	signoff sim bench/crossings.toml snm write_trip sa_offset delay_line leakage read --corner $(CROSSINGS) --samples 0
+
 # leaf schematics typed out from their device tables (the bitcell is drawn by hand)
 TABLES := $(wildcard xschem/tables/*.txt)
 schematics:
@@ -36,9 +41,12 @@ benches:
 	python3 bench/gen_read.py > bench/read.sp
 	python3 bench/gen_leakage.py > bench/leakage.sp
 
+# the measurement tests, the project's own layout rules, then every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	python3 -m pytest -q tests
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) layout-rules
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # datasheet curves from the last sign-off run (needs matplotlib)

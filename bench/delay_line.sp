@@ -37,9 +37,10 @@ xopenp vdd lat_open vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15 m=1
 xcontrol clk en we tap pre_n wlen wen rstart sae lat_open vdd 0 timing_control
 xdelay en rstart code0 code1 code2 tap vdd 0 delay_line
 
-* wire estimates along the array edge
-csae sae 0 40f
-cpre pre_n 0 40f
+* wiring along the array edge: sae and pre_n as the sixteen drawn columns' extraction gives
+* them (4.7 and 1.2 fF a column), the others estimated
+csae sae 0 76f
+cpre pre_n 0 19f
 cwlen wlen 0 15f
 cwen wen 0 40f
 copen lat_open 0 30f
@@ -74,6 +75,10 @@ xwlenn 0 wlen 0 0 sg13_lv_nmos w=8u l=0.13u ng=8 m=1
 xwlenp vdd wlen vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 m=1
 
 .save v(clk) v(sae) v(en) v(xdelay.nbias)
+
+* the starved stages follow nbias within a fraction of a millivolt, so the default reltol
+* puts about 1% on every delay: keep 1e-4 here, as in the read bench
+.option reltol=1e-4
 
 .control
 tran 50p 165n

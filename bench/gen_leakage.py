@@ -38,7 +38,7 @@ def main():
             print(f".ic v({node}.q{row})={'{vdd}' if high else '0'} v({node}.qb{row})={'0' if high else '{vdd}'}")
     print("* sense-amplifier output latches, read 0")
     for column in range(COLUMNS):
-        print(f".ic v(xmacro.xcol{column}.xsense.hold_q)=0 v(xmacro.xcol{column}.xsense.hold_qn)={{vdd}}")
+        print(f".ic v(xmacro.xcol{column}.xsense_hold_q)=0 v(xmacro.xcol{column}.xsense_hold_qn)={{vdd}}")
     print()
     print(".save i(vssa) i(vdd) " + " ".join(f"v(xmacro.xcol{c}.q{r}) v(xmacro.xcol{c}.qb{r})"
                                              for c in range(COLUMNS) for r in range(ROWS)))

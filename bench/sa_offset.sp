@@ -33,6 +33,9 @@ cq q 0 10f
 + v(xcol.q15)=0 v(xcol.qb15)={vdd}
 .ic v(xcol.xsense.hold_q)=0 v(xcol.xsense.hold_qn)={vdd}
 
+* the latch resolves from a few millivolts, so keep reltol at 1e-4
+.option reltol=1e-4
+
 .save v(q)
 .control
 let low = -0.06
@@ -42,8 +45,8 @@ while trial < 8
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
-  tran 10p 2.5n 0 50p
-  meas tran qout find v(q) at=2.4n
+  tran 10p 3.4n 0 50p
+  meas tran qout find v(q) at=3.3n
   if qout > vh
     let high = middle
   else

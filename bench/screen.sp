@@ -25,8 +25,10 @@ aqin [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] to_logic
 
 * controller: system port idle, no code load, start held high, floor 3
-* d_cosim maps the ports of bist in declaration order, inputs then outputs, each bus MSB first
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bist.vvp"] delay=10p queue_size=256
+* d_cosim maps the ports of bist in declaration order, inputs then outputs, each bus MSB first.
+* Its output delay stays above the 200 ps maximum step: a shorter one makes d_cosim cut the
+* step back to the output time, which the Icarus shim can miss and then stops on time reversal.
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bist.vvp"] delay=500p queue_size=256
 abist [clk_d rst_d low low low low low low
 + low low low low low low low low low low low low low low low low
 + low low low low high low high high
@@ -100,12 +102,15 @@ aresult [done_d pass_valid_d pass_code2_d pass_code1_d pass_code0_d passed3_d pa
 + fail_valid fail_addr3 fail_addr2 fail_addr1 fail_addr0 fail_code2 fail_code1 fail_code0
 + err9 err8 err7 err6 err5 err4 err3 err2 err1 err0] to_analog
 
-.save v(clk) v(q0) v(done) v(pass_valid) v(pass_code2) v(pass_code1) v(pass_code0)
+.save v(done) v(pass_valid) v(pass_code2) v(pass_code1) v(pass_code0)
 + v(passed3) v(passed2) v(passed1) v(passed0)
 + v(fail_valid) v(fail_addr3) v(fail_addr2) v(fail_addr1) v(fail_addr0) v(fail_code2) v(fail_code1) v(fail_code0)
 + v(err9) v(err8) v(err7) v(err6) v(err5) v(err4) v(err3) v(err2) v(err1) v(err0)
 
 * 16 writes and three elements of 48 operations end with done at 1685 ns
+* direct Newton never settles the macro's latches, so go straight to gmin stepping; xmu
+* damps the ringing that trapezoidal integration leaves on the wordlines and gate nodes
+.option noopiter xmu=0.4
 .tran 50p 1700n 0 200p
 
 .control
@@ -133,13 +138,6 @@ else
   echo "fail_valid = $&fail"
   echo "fail_addr = $&fail_addr"
   echo "fail_code = $&fail_code"
-* q0 falls once after 225 ns, where row 0 is read back as 16'hAAAA after 16'h5555
-  let tq = 0
-  meas tran tq trig v(clk) val=$&vh rise=1 td=224n targ v(q0) val=$&vh fall=1 td=224n
-  if tq gt 0
-    let clk_to_q_ns = tq * 1e9
-    echo "clk_to_q_ns = $&clk_to_q_ns"
-  end
 end
 .endc
 .end

@@ -168,3 +168,102 @@ step to 276 ps and code 5 to 1.98 ns after CLK. At ss code 7 now fires
 budget line, and the bias settles in 2.3 ns against a budget of 1.0 ns. EN
 rises 5 ns before the first access edge, and the first read after EN
 matches the second within 10 ps at every corner.
+
+Trapezoidal integration at the default reltol moves SAE
+-------------------------------------------------------
+
+With trapezoidal integration at the default reltol the read bench put SAE
+133 ps (6.7%) later at tt than Gear at reltol 1e-4, and the delay_line bench
+put code 5 23 ps later. The starved stages take their current from nbias,
+and a few tenths of a millivolt on nbias, the Newton tolerance at
+reltol 1e-3, moves every stage by about 1%. A delay_line run at reltol
+1e-5 agreed with Gear at 1e-4 within 4 ps. The read, delay_line and
+sa_offset benches keep reltol 1e-4 on trapezoidal integration, which costs
+a quarter fewer Newton iterations than Gear at the same reltol; the
+settings record is in ``doc/speed_settings.rst``.
+
+Trapezoidal integration rings on stiff nodes
+--------------------------------------------
+
+At the default reltol the read bench at code 3, tt, stopped with
+'timestep too small' at 16.48 ns, naming the clock driver's internal node,
+and the screen at ss stopped at 348 ns. A dump of the last time points
+showed the selected wordline and the internal gate nodes of the PSP access
+devices alternating by up to 120 mV from one step to the next:
+trapezoidal integration does not damp a node whose time constant is far
+below the 200 ps step. With the damping factor xmu = 0.4 the same run went
+through. The screen bench sets it.
+
+Controller outputs stopped on time reversal
+-------------------------------------------
+
+Under trapezoidal integration the screen at tt reported 'time reversal in
+Icarus Shim VPI' 109 times. With a 10 ps output delay, d_cosim truncated the
+analog step to the controller's output time, and the accepted step could
+land a femtosecond before it. The output delay is now 500 ps, above the
+200 ps maximum step, so d_cosim schedules the output directly. The
+controller's outputs reach the macro 0.5 ns after the falling edge, still
+3.5 ns ahead of the 1 ns setup.
+
+A start with uic kicks the cells
+--------------------------------
+
+A read-bench transient started with ``uic`` from the stated cell pattern
+moved q of a stored one from 1.2 V to 0.94 V in the first picosecond, and to
+0.5 V when the supply node was also stated, because the PSP models start
+their charges from zero. The macro benches keep the operating point with
+the cell pattern held by ``.ic``, and skip the direct Newton iteration
+(``noopiter``), which never converged on the macro and cost about
+100 iterations.
+
+The substrate joins the two grounds
+-----------------------------------
+
+In the drawn column the NMOS bodies of the cells and of the periphery are
+one substrate, so bodies tied to VSSA in the cells and to VSS in the
+periphery would be shorted in the layout. The bitcell now has a body port,
+vss, apart from its source ground vssa. The VSSA current of the leakage
+bench no longer includes the junction leakage of the cells' drains to the
+substrate.
+
+First read after EN fired SAE late
+----------------------------------
+
+At ss with EN 1 ns ahead of the first read's clock edge, SAE came 627 ps
+late, because the delay-line bias charges from zero on EN and settles in
+2.3 ns. With EN 2 ns ahead SAE was 70 ps late, with 3 ns 12 ps and with
+4 ns 9 ps, against 9 ps for a bias that has been on for many cycles
+(delay_line bench at ss with EN moved, trapezoidal integration at the
+default reltol, schematic). The first read after EN needs EN 3 ns ahead of
+its clock edge; later reads keep the 1 ns setup. The read bench now reads
+right after EN at that setup.
+
+Read energy over the limit on the extracted column
+--------------------------------------------------
+
+The first read with the drawn column gave 2.28 pJ a word at tt, against
+1.62 pJ on the schematic column without wire estimates. The extraction put
+7.2 fF of wiring on sae, 5.4 fF on the tail, 4.6 fF on each latch drain and
+8.7 to 9.1 fF on each bitline in every column. A shorter sae and tail in the
+sense amplifier's layout and narrower decoder gates brought the figure to
+2.12 pJ, still over. The remaining energy is mostly the full swing of one
+bitline and one latch drain in each column. The attempts are in
+``doc/attempts/energy-4.rst`` to ``energy-6.rst`` and the row is open.
+
+Delay-line bench under the drawn column's sae load
+--------------------------------------------------
+
+The delay_line bench loaded SAE with sixteen sense amplifiers and an
+estimated 40 fF of wire. The drawn column carries 4.7 fF of sae wiring
+each, 76 fF for the sixteen, which moved code 5 at ss from 3.107 ns to
+3.148 ns. The bench now loads SAE and PRE_N with the extracted wiring.
+
+A wide starve device was no circuit fault
+-----------------------------------------
+
+The circuit fault was first a starve device drawn at twice its width in
+every delay stage. It moved the smallest step at tt only from 275 ps to
+250 ps, because the series input and reset switches and the stage's output
+inverter set much of each stage's delay, so delay_step still passed. The
+fault now enters the bias resistor at a tenth of its length, which gives a
+140 ps step (delay_line bench at tt, schematic).

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification, the plan and the locked limits, and who worked concrete cases
-through it by hand. A second review of the plan added cases 10 and 11. Each
+through it by hand. A second review of the plan added cases 10 and 11, and a
+review of the first-cut macro added cases 12 to 19. Each
 fault below is fixed in the circuits or the controller, and the last column
 names the test or run that covers it. A run named as pending is listed in
 ``signoff/pending`` until it exists.
@@ -130,7 +131,97 @@ names the test or run that covers it. A run named as pending is listed in
        extracted slice, and no run puts the extracted slice back into the
        macro.
      - high
-     - The schematic column keeps its estimated wire loads. The read bench
-       is to instantiate the extracted column sixteen times, and to fail
-       when that netlist is missing.
-     - pending until the column is drawn
+     - The column is drawn, so its estimated wire loads are gone and every
+       bench simulates its extraction; the schematic column serves LVS. The
+       read bench instantiates the extracted column sixteen times, with the
+       schematic decoder, delay line and timing control, and states its
+       sense-amplifier latches by their extracted net names, so it stops
+       on the schematic column.
+     - ``read`` bench in the ``models`` configuration, every corner
+   * - 12
+     - The read energy of 1.96 pJ at tt left a 2% margin on the schematic,
+       and every column swings one bitline full rail (0.01 V at SAE, code
+       5), so the drawn column's wiring can push the row over 2 pJ.
+     - high
+     - The SAE, latch-enable and clock-enable drivers, the input latches,
+       the sense amplifier's tail, set and reset gates, output latch and Q
+       buffer were resized for energy, and the macro-level wire estimates
+       of pre_n, wen and sae, which the column's extraction now carries,
+       were removed. The bitline swing stays full: the cell discharges the
+       bitline within 0.6 ns of the wordline at tt, so only a much weaker
+       cell or a wordline pulse shorter than code 2 would limit it, and
+       either would change the window that the screen walks.
+     - ``read`` bench energy on the extracted column at tt (``energy``
+       row): 2.124 pJ, over the limit after three recorded attempts
+       (``doc/attempts/energy-4.rst`` to ``energy-6.rst``), and listed as
+       open
+   * - 13
+     - The ``sa_offset`` bench holds both bitlines through 2 kohm for the
+       whole SAE edge, so the latch's kickback onto a floating bitline and
+       the leakage of the unselected cells do not act.
+     - medium
+     - ``bench/sa_offset_float.sp`` precharges the bitlines with the
+       column's own precharge, releases them, draws a set charge from one
+       side and measures the differential just before SAE. Over 30 samples
+       at each corner its sigma was 6.84 to 7.68 mV against 6.85 to
+       7.82 mV for the held bench, equal or lower at every corner, with
+       the offsets of each sample correlated at 0.998 (schematic column).
+       The held bench, which gives the worse sigma, stays in the sign-off.
+     - both benches, 30 samples at every corner, recorded here; ``sa_offset``
+       row on the extracted column
+   * - 14
+     - The delay bias starts on EN and settles in 2.3 ns at ss, so with EN
+       1 ns ahead of the first read the SAE came 0.58 ns late, and no bench
+       read right after EN.
+     - medium
+     - The first read after EN has its own EN setup of 3 ns, at which
+       SAE came 12 ps later than with the bias settled (9 ps with EN 4 ns
+       ahead, 70 ps with 2 ns, 627 ps with 1 ns; delay_line bench at ss,
+       schematic). Later reads keep the 1 ns setup.
+     - ``read`` bench reads row 6 right after EN rises 3 ns ahead, at every
+       corner, and prints ``first_access_ns`` and ``first_sae_ns``; its
+       access is part of ``access_ns``
+   * - 15
+     - A circuit fault meant to move a model figure cannot fail
+       model_agreement, because the model takes its delay per code from
+       the same patched netlist.
+     - high
+     - The circuit fault enters the delay-line bias resistor ten times too
+       short, which drops the smallest delay step from 275 ps to 140 ps at
+       tt and fails ``delay_step`` on the ``delay_line`` bench. A starve
+       device drawn twice as wide was tried first and only moved the step
+       to 250 ps, so it was not caught. The model's record with and
+       without the patch comes with the model.
+     - ``[[fault]]`` on ``delay_step``; the model record is pending
+   * - 16
+     - Once the bitcell is drawn, snm runs on its extraction, so the
+       schematic ratio-swap fault no longer moves it.
+     - high
+     - The ratio swap is a patch of the layout script that draws the
+       bitcell, caught by ``snm`` on the extraction at ff.
+     - ``[[fault]]`` of ``signoff/bitcell.toml`` on ``snm``
+   * - 17
+     - Five screen runs of 170 cycles, six read runs and the statistical
+       benches take 250 to 380 CPU minutes at the first-cut speed of a
+       macro cycle.
+     - high
+     - Trapezoidal integration replaces Gear, at reltol 1e-4 where the
+       delay timing needs it, after a committed comparison at codes 5 and
+       3, tt and ss, and on the screen to its end.
+     - ``doc/speed_settings.rst``; CPU of a clean-clone CI run in
+       ``doc/cpu_time.rst``
+   * - 18
+     - Fault patches written against the typed-out sheets stop applying
+       once the sheets are redrawn.
+     - medium
+     - The circuit-fault patch is written against the present sheet and
+       checked to apply in a clean copy; it is rewritten when the leaf
+       sheets are redrawn.
+     - ``[[fault]]`` applied in signoff's copy
+   * - 19
+     - The model bench runs once a corner without mismatch, so it cannot
+       give the read-current and offset spreads for a yield figure.
+     - medium
+     - The yield sweep takes its spreads from a few hundred mismatch
+       samples of the block benches.
+     - the yield-sweep record, pending with the model

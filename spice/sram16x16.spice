@@ -73,10 +73,8 @@ xcol14 bl14 blb14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n wen d15_l sae q15 vdd vss vssa column
 
-* estimated wire loads: control lines run the 60 um width of sixteen columns
-cpre pre_n vss 10f
-cwen wen vss 10f
-csae sae vss 10f
+* estimated wire load of the latch enable along the input latches; pre_n, wen and sae cross
+* the drawn columns, whose extraction carries them
 clat lat_open vss 12f
 .ends sram16x16_core
 

@@ -46,12 +46,12 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l22 lab=sa}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l23 lab=sab}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l24 lab=vdd}
 T {latch load, mirror of MPLDL} 1740 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNTAIL l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNTAIL l=0.13u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l26 lab=sae}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l28 lab=vss}
-T {tail, resolves the latch in about 150 ps at tt; sixteen of them load sae} 240 340 0 0 0.2 0.2 {}
+T {tail, resolves the latch in about 200 ps at tt; narrow because sixteen of them load sae and read energy} 240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNSENL l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 0 {name=l29 lab=fall_l}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l30 lab=sa}
@@ -76,13 +76,13 @@ C {devices/lab_pin.sym} 1380 300 0 0 {name=l42 lab=sab}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l43 lab=fall_r}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l44 lab=vdd}
 T {detector, mirror of MPSENL} 1440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MNSETA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MNSETA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l45 lab=set_n}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l46 lab=sae}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l47 lab=set_mid}
 C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 lab=vss}
 T {set gate, only while sae is high} 1740 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MNSETB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MNSETB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l49 lab=set_mid}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l50 lab=fall_r}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l51 lab=vss}
@@ -94,19 +94,19 @@ C {devices/lab_pin.sym} 480 500 0 0 {name=l54 lab=sae}
 C {devices/lab_pin.sym} 520 530 0 0 {name=l55 lab=set_n}
 C {devices/lab_pin.sym} 520 500 0 0 {name=l56 lab=vdd}
 T {set gate pull-up, minimum on sae} 540 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MPSETB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MPSETB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l58 lab=fall_r}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l59 lab=set_n}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l60 lab=vdd}
 T {set gate pull-up} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MNRSTA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MNRSTA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 470 0 0 {name=l61 lab=reset_n}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l62 lab=sae}
 C {devices/lab_pin.sym} 1120 530 0 0 {name=l63 lab=reset_mid}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l64 lab=vss}
 T {reset gate, only while sae is high} 1140 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MNRSTB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MNRSTB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l65 lab=reset_mid}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l66 lab=fall_l}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l67 lab=vss}
@@ -118,67 +118,67 @@ C {devices/lab_pin.sym} 1680 500 0 0 {name=l70 lab=sae}
 C {devices/lab_pin.sym} 1720 530 0 0 {name=l71 lab=reset_n}
 C {devices/lab_pin.sym} 1720 500 0 0 {name=l72 lab=vdd}
 T {reset gate pull-up, minimum on sae} 1740 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=MPRSTB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=MPRSTB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 670 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 180 700 0 0 {name=l74 lab=fall_l}
 C {devices/lab_pin.sym} 220 730 0 0 {name=l75 lab=reset_n}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l76 lab=vdd}
 T {reset gate pull-up} 240 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MNQA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MNQA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l77 lab=hold_q}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l78 lab=set_n}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l79 lab=hold_qa}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l80 lab=vss}
-T {output latch nand, minimum} 540 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MNQB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output latch nand, narrow for read energy} 540 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MNQB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l81 lab=hold_qa}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l82 lab=hold_qn}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l84 lab=vss}
-T {output latch nand, minimum} 840 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MPQA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output latch nand, narrow for read energy} 840 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MPQA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 670 0 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l86 lab=set_n}
 C {devices/lab_pin.sym} 1120 730 0 0 {name=l87 lab=hold_q}
 C {devices/lab_pin.sym} 1120 700 0 0 {name=l88 lab=vdd}
-T {output latch nand, minimum} 1140 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MPQB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output latch nand, narrow for read energy} 1140 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MPQB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 670 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1380 700 0 0 {name=l90 lab=hold_qn}
 C {devices/lab_pin.sym} 1420 730 0 0 {name=l91 lab=hold_q}
 C {devices/lab_pin.sym} 1420 700 0 0 {name=l92 lab=vdd}
-T {output latch nand, minimum} 1440 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=MNQNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output latch nand, narrow for read energy} 1440 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=MNQNA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 670 0 0 {name=l93 lab=hold_qn}
 C {devices/lab_pin.sym} 1680 700 0 0 {name=l94 lab=reset_n}
 C {devices/lab_pin.sym} 1720 730 0 0 {name=l95 lab=hold_qna}
 C {devices/lab_pin.sym} 1720 700 0 0 {name=l96 lab=vss}
-T {output latch nand, minimum} 1740 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MNQNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output latch nand, narrow for read energy} 1740 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MNQNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 870 0 0 {name=l97 lab=hold_qna}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l98 lab=hold_q}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l100 lab=vss}
-T {output latch nand, minimum} 240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=MPQNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output latch nand, narrow for read energy} 240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=MPQNA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l102 lab=reset_n}
 C {devices/lab_pin.sym} 520 930 0 0 {name=l103 lab=hold_qn}
 C {devices/lab_pin.sym} 520 900 0 0 {name=l104 lab=vdd}
-T {output latch nand, minimum} 540 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MPQNB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output latch nand, narrow for read energy} 540 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MPQNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l106 lab=hold_q}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l107 lab=hold_qn}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l108 lab=vdd}
-T {output latch nand, minimum} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=MNOUT l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output latch nand, narrow for read energy} 840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=MNOUT l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 870 0 0 {name=l109 lab=q}
 C {devices/lab_pin.sym} 1080 900 0 0 {name=l110 lab=hold_qn}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1120 900 0 0 {name=l112 lab=vss}
 T {output buffer into a 10 fF load} 1140 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MPOUT l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MPOUT l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 870 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l114 lab=hold_qn}
 C {devices/lab_pin.sym} 1420 930 0 0 {name=l115 lab=q}

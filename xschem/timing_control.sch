@@ -28,25 +28,25 @@ C {devices/lab_pin.sym} 480 100 0 0 {name=l6 lab=we}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l8 lab=vss}
 T {local inverter} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MPCE0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MPCE0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l10 lab=clk}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l11 lab=ce_b}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l12 lab=vdd}
 T {drives PRE_N and both NOR2 gates} 840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MPCE1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MPCE1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 lab=en}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l15 lab=ce_b}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l16 lab=vdd}
 T {drives PRE_N and both NOR2 gates} 1140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MNCE0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MNCE0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 70 0 0 {name=l17 lab=ce_b}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l18 lab=clk}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l19 lab=ce_b_s0}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l20 lab=vss}
 T {drives PRE_N and both NOR2 gates} 1440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=MNCE1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=MNCE1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l21 lab=ce_b_s0}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l22 lab=en}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l23 lab=vss}
@@ -136,18 +136,18 @@ C {devices/lab_pin.sym} 480 700 0 0 {name=l78 lab=rstart}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l80 lab=vss}
 T {drives the SAE inverter} 540 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=MPSAE l=0.13u w=6.0u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=MPSAE l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l82 lab=sae_b}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l83 lab=sae}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l84 lab=vdd}
-T {16 sense-amplifier SAE inputs, about 90 fF} 840 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MNSAE l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 sense-amplifier SAE inputs, about 75 fF} 840 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MNSAE l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 670 0 0 {name=l85 lab=sae}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l86 lab=sae_b}
 C {devices/lab_pin.sym} 1120 730 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1120 700 0 0 {name=l88 lab=vss}
-T {16 sense-amplifier SAE inputs, about 90 fF} 1140 740 0 0 0.2 0.2 {}
+T {16 sense-amplifier SAE inputs, about 75 fF} 1140 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MPWL0 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 670 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1380 700 0 0 {name=l90 lab=ce_b}
@@ -244,25 +244,25 @@ C {devices/lab_pin.sym} 480 1300 0 0 {name=l150 lab=wlen}
 C {devices/lab_pin.sym} 520 1330 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 520 1300 0 0 {name=l152 lab=vss}
 T {opens only after WLEN has fallen} 540 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MPLO1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MPLO1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1270 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l154 lab=open_b}
 C {devices/lab_pin.sym} 820 1330 0 0 {name=l155 lab=open_m}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l156 lab=vdd}
 T {latch enable buffer} 840 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1300 0 0 {name=MNLO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1300 0 0 {name=MNLO1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1270 0 0 {name=l157 lab=open_m}
 C {devices/lab_pin.sym} 1080 1300 0 0 {name=l158 lab=open_b}
 C {devices/lab_pin.sym} 1120 1330 0 0 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1120 1300 0 0 {name=l160 lab=vss}
 T {latch enable buffer} 1140 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPLO2 l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPLO2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1270 0 0 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 1380 1300 0 0 {name=l162 lab=open_m}
 C {devices/lab_pin.sym} 1420 1330 0 0 {name=l163 lab=lat_open}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l164 lab=vdd}
 T {25 input latches} 1440 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1300 0 0 {name=MNLO2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1300 0 0 {name=MNLO2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1270 0 0 {name=l165 lab=lat_open}
 C {devices/lab_pin.sym} 1680 1300 0 0 {name=l166 lab=open_m}
 C {devices/lab_pin.sym} 1720 1330 0 0 {name=l167 lab=vss}

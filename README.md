@@ -114,8 +114,10 @@ delay steps apart, so Q follows the sense-enable code
 ## Using it
 
 The project needs the machine's EDA tools (ngspice 45, xschem, Icarus
-Verilog) and the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off
-command of this machine, which judges every bench against the locked limits.
+Verilog, Magic, KLayout with its Python module) and the IHP SG13G2 kit under
+`PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges
+every bench against the locked limits and checks the drawn cells' DRC and
+LVS.
 Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
@@ -123,23 +125,30 @@ On a fresh machine, the read bench at the typical corner:
 
     make read-typ
 
-and the tests (the measurement tests, then the whole sign-off run, then the
-list of open items):
+and the tests (the measurement tests, the project's own layout rules, then
+the whole sign-off run of each configuration in `signoff/`, then the list of
+open items):
 
     make test
 
-`make corners` runs every bench at every corner, and `make benches` types out
-the generated benches again after a change to their generators.
+`make corners` runs every bench at every corner, `make crossings` runs each
+block's bench once at the crossings of the supply, temperature and passive
+ranges, `make column-layout` draws, checks and extracts the column slice and
+writes `doc/column_layout.png`, and `make benches` types out the generated
+benches again after a change to their generators. The first read after EN
+rises needs EN 3 ns ahead of its clock edge; every other input, and EN for
+later reads, needs 1 ns.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, xschem schematics; `make` netlists them into `build/netlist/` |
+| `layout/` | Magic Tcl that draws the bitcell and the column slice from the kit's device generators, and `rules.py`, the project's own LU.b and wide-metal spacing check |
 | `spice/` | levels above the leaves, SPICE: `column.spice`, `decoder.spice`, `delay_line.spice`, `sram16x16.spice` |
 | `rtl/` | `bist.sv`, the march self-test controller |
-| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them |
+| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges |
 | `measure/` | measurement code: SNM, Gaussian statistics, sensing window |
-| `signoff/` | the locked limits (a copy, never edited), the configuration and the list of open items |
+| `signoff/` | the locked limits (a copy, never edited), the configurations (the macro, the drawn bitcell, the drawn column) and the list of open items |
 | `tests/` | pytest tests of the measurement code, their inputs, and the planted faults |
-| `doc/` | datasheet, design review, design notes, CPU time |
+| `doc/` | design review, design notes, simulator settings, crossings, CPU time, energy attempts |
