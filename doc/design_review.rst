@@ -110,9 +110,9 @@ names the test or run that covers it. A run named as pending is listed in
      - CI is capped at 200 CPU minutes with a per-bench table, a 50 ps
        maximum step, sa_offset by bisection of short transients, and faults
        aimed at short benches.
-     - CPU time of every bench from its logs, recorded in
-       ``doc/cpu_time.rst``. The macro benches still exceed the cap, which
-       is listed as open
+     - CPU time of every bench from a clean-clone CI run, recorded in
+       ``doc/cpu_time.rst``: 232 CPU minutes, still over the cap, which is
+       listed as open
    * - 10
      - The screen reads each cell with one data value, so a cell weak on one
        side passes, and with A[3] stuck low rows 8 to 15 alias rows 0 to 7,

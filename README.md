@@ -43,38 +43,44 @@ cells.
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists from xschem, with
-junction areas from the kit and estimated wire loads), none yet from an
-extracted layout or from the model. The table is the one that the sign-off
-run (`signoff run signoff/alder_margin.toml`, all five corners, fixed-seed
-mismatch samples) wrote for this revision; `Worst` is the statistic the row
-names where it has samples.
+The bitcell and the column slice are drawn, and every bench simulates their
+capacitance-only extraction; the decoder, delay line, input latches and
+timing control are still schematics with estimated wire loads. The table is
+the one that the sign-off run of `signoff/alder_margin.toml` wrote in a
+clean-clone CI run of this revision (all five corners, fixed-seed mismatch
+samples, trapezoidal integration as `doc/speed_settings.rst` gives it);
+`Worst` is the statistic the row names where it has samples. signoff calls a
+row "on the schematic" when any block of its bench is a schematic, so the
+read, screen and leakage rows here are on the extracted column with the
+schematic periphery, and snm and write trip are on the extracted bitcell
+alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| checkerboard read back at the default code and the codes below it | at least 3 | 3 | codes | tt | 3 | 3 | met on the schematic |
+| model access time against transistors at the same corner | at most 10 |  | % |  |  |  | not measured |
 | pattern written and read back, whole macro, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | pattern written and read back, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| read access, clock to valid data, default code | at most 5 | 3.6115 | ns | ss temp=0 | 3.2558 | 3.6115 | met on the schematic |
-| read access at typical, extracted | at most 3 | 2.2644 | ns | tt | 2.2644 | 2.2644 | met on the schematic (stretch) |
-| read energy per 16-bit word | at most 2 | 1.9632 | pJ | tt | 1.9632 | 1.9632 | met on the schematic |
-| read SNM, mean minus 3 sigma | at least 50 | 88.026 | mV | ff, 3sigma of 40 samples | 88.026 | 253.62 | met on the schematic |
-| write trip mean, tt | at least 100, at most 900 | 503.45 | mV | tt, mean of 40 samples | 503.45 | 503.45 | met on the schematic |
-| write trip sigma, tt | no limit | 23.062 | mV | tt, sigma of 40 samples | 23.062 | 23.062 | measured on the schematic (stretch) |
-| write trip mean, ss | at least 100, at most 780 | 364.78 | mV | ss, mean of 40 samples | 364.78 | 364.78 | met on the schematic |
-| write trip sigma, ss | no limit | 23.414 | mV | ss, sigma of 40 samples | 23.414 | 23.414 | measured on the schematic (stretch) |
-| write trip mean, ff | at least 100, at most 1020 | 672.34 | mV | ff, mean of 40 samples | 672.34 | 672.34 | met on the schematic |
-| write trip sigma, ff | no limit | 23.205 | mV | ff, sigma of 40 samples | 23.205 | 23.205 | measured on the schematic (stretch) |
-| write trip mean, sf | at least 100, at most 780 | 367.54 | mV | sf, mean of 40 samples | 367.54 | 367.54 | met on the schematic |
-| write trip sigma, sf | no limit | 23.175 | mV | sf, sigma of 40 samples | 23.175 | 23.175 | measured on the schematic (stretch) |
-| write trip mean, fs | at least 100, at most 780 | 498.89 | mV | fs, mean of 40 samples | 498.89 | 498.89 | met on the schematic |
-| write trip sigma, fs | no limit | 22.959 | mV | fs, sigma of 40 samples | 22.959 | 22.959 | measured on the schematic (stretch) |
-| sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 7.8525 | mV | ff, sigma of 30 samples | 6.8145 | 7.8525 | met on the schematic |
-| checkerboard read back at the default code and the codes below it | at least 3 | 3 | codes | tt | 3 | 3 | met on the schematic |
-| array standby leakage | at most 400 | 302.27 | nA | ff | 302.27 | 302.27 | met on the schematic |
-| standby leakage per bit at 37 C | at most 300 | 26.244 | pA | tt temp=37 | 26.244 | 26.244 | met on the schematic (stretch) |
-| smallest step between adjacent delay codes | at least 200 | 276.03 | ps | tt | 276.03 | 276.03 | met on the schematic |
-| code 0 is fastest, each code slower than the one below | at least 0 | 180.17 | ps | ff | 180.17 | 433 | met on the schematic |
-| model access time against transistors at the same corner | at most 10 |  | % |  |  |  | not measured |
+| read access, clock to valid data, default code, 0 C | at most 5 | 4.0144 | ns | ss | 4.0144 | 4.0144 | met on the schematic |
+| read access, clock to valid data, default code, 85 C | at most 5 | 3.6626 | ns | ss temp=85 | 3.6626 | 3.6626 | met on the schematic |
+| read access at typical, extracted | at most 3 | 2.4853 | ns | tt | 2.4853 | 2.4853 | met on the schematic (stretch) |
+| read energy per 16-bit word | at most 2 | 2.1238 | pJ | tt | 2.1238 | 2.1238 | missed on the schematic |
+| read SNM, mean minus 3 sigma | at least 50 | 80.897 | mV | ff, 3sigma of 40 samples | 80.897 | 262.13 | met |
+| write trip mean, tt | at least 100, at most 900 | 501.29 | mV | tt, mean of 40 samples | 501.29 | 501.29 | met |
+| write trip sigma, tt | no limit | 16.827 | mV | tt, sigma of 40 samples | 16.827 | 16.827 | measured (stretch) |
+| write trip mean, ss | at least 100, at most 780 | 363.05 | mV | ss, mean of 40 samples | 363.05 | 363.05 | met |
+| write trip sigma, ss | no limit | 17.381 | mV | ss, sigma of 40 samples | 17.381 | 17.381 | measured (stretch) |
+| write trip mean, ff | at least 100, at most 1020 | 671.91 | mV | ff, mean of 40 samples | 671.91 | 671.91 | met |
+| write trip sigma, ff | no limit | 15.657 | mV | ff, sigma of 40 samples | 15.657 | 15.657 | measured (stretch) |
+| write trip mean, sf | at least 100, at most 780 | 365.87 | mV | sf, mean of 40 samples | 365.87 | 365.87 | met |
+| write trip sigma, sf | no limit | 17.175 | mV | sf, sigma of 40 samples | 17.175 | 17.175 | measured (stretch) |
+| write trip mean, fs | at least 100, at most 780 | 497.08 | mV | fs, mean of 40 samples | 497.08 | 497.08 | met |
+| write trip sigma, fs | no limit | 16.594 | mV | fs, sigma of 40 samples | 16.594 | 16.594 | measured (stretch) |
+| sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 5.6451 | mV | ss, sigma of 30 samples | 5.5213 | 5.6451 | met on the schematic |
+| array standby leakage | at most 400 | 301.1 | nA | ff | 301.1 | 301.1 | met on the schematic |
+| standby leakage per bit at 37 C | at most 300 | 36.969 | pA | tt temp=37 | 36.969 | 36.969 | met on the schematic (stretch) |
+| smallest step between adjacent delay codes | at least 200 | 275.51 | ps | tt | 275.51 | 275.51 | met on the schematic |
+| code 0 is fastest, each code slower than the one below | at least 0 | 179.84 | ps | ff | 179.84 | 432.06 | met on the schematic |
 | self-checking bench of the controller around the model | at most 0 |  | failures |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | routed controller, violations | at most 0 |  | violations |  |  |  | not measured |
@@ -83,33 +89,43 @@ names where it has samples.
 | setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The write trip goals of the same run (mean minus and plus 4 sigma) are
-411 / 596 mV at tt, 271 / 458 at ss, 580 / 765 at ff, 275 / 460 at sf and
-407 / 591 at fs, inside 100 mV and VDD minus 300 mV at every corner. The
-screen passed codes 5, 4 and 3 with no bit error at all five corners. The
-planted fault (pull-down and access widths swapped in the bitcell) fails the
-snm row. Rows not built yet are listed in `signoff/pending`; the run ended
-in SIGNOFF OPEN.
+The read energy is over its limit on the extracted column and open in
+`signoff/pending` after three recorded attempts (`doc/attempts/`). The same
+CI run signed off the drawn cells on their own: `signoff/bitcell.toml`
+(DRC, LVS, read SNM mean minus 3 sigma 80.9 mV at ff over 40 samples a
+corner) and `signoff/column.toml` (DRC, LVS, offset sigma 7.24 mV at tt over
+30 samples) both ended in SIGNOFF PASS, and the planted layout fault (pull-down
+and access widths swapped in the drawn cell) failed the snm row. The
+planted circuit fault (the delay-line bias resistor drawn ten times too
+short) failed the delay_step row. The run ended in SIGNOFF OPEN.
 
-Further figures of the same run:
+Further figures of the same run (extracted column):
 
 | Figure | tt | ss 0 C | ss 85 C | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| read access, CLK to Q at code 5 (ns) | 2.26 | 3.61 | 3.26 | 1.50 | 2.76 | 2.56 |
-| read energy a word (pJ) | 1.96 | 1.47 | 1.50 | 2.68 | 1.53 | 1.57 |
+| read access, CLK to Q at code 5 (ns) | 2.49 | 4.01 | 3.66 | 1.64 | 3.06 | 2.85 |
+| first read after EN, EN 3 ns ahead (ns) | 2.46 | 4.01 | 3.62 | 1.63 | 3.06 | 2.82 |
+| read energy a word (pJ) | 2.12 | 1.62 | 1.66 | 2.87 | 1.67 | 1.72 |
 | bit errors in the read bench | 0 | 0 | 0 | 0 | 0 | 0 |
-| highest unselected wordline (VDD) | 0.014 | 0.012 | 0.013 | 0.018 | 0.015 | 0.013 |
-| CLK to SAE at code 0 / 5 / 7 (ns) | 0.42 / 1.98 / 2.64 | 0.68 / 3.10 / 4.11 | | 0.30 / 1.33 / 1.77 | 0.54 / 2.44 / 3.23 | 0.54 / 2.18 / 2.86 |
-| smallest delay step (ps) | 276 | 433 | | 180 | 338 | 292 |
+| highest unselected wordline (VDD) | 0.019 | 0.016 | 0.017 | 0.025 | 0.021 | 0.018 |
+| CLK to SAE at code 0 / 5 / 7, delay_line bench (ns) | 0.45 / 2.02 / 2.69 | 0.72 / 3.15 / 4.16 | | 0.32 / 1.36 / 1.81 | 0.56 / 2.47 / 3.26 | 0.59 / 2.23 / 2.92 |
+| smallest delay step (ps) | 276 | 432 | | 180 | 337 | 293 |
 | EN to bias settled (ns) | 1.56 | 2.30 | | 1.03 | 1.86 | 1.54 |
 
-Standby: 302 nA in the array ground at ff, 1.32 V, 85 C (1.18 nA a bit), and
-26 pA a bit at tt, 37 C; the whole macro draws 1.24 uA at ff with EN low.
-The read at code 3 at tt gives 1.62 ns against 2.26 ns at code 5, two
-delay steps apart, so Q follows the sense-enable code
-(`signoff sim` of the read bench typed out at code 3, schematic).
+Standby: 301 nA in the array ground at ff, 1.32 V, 85 C (1.18 nA a bit),
+and 37 pA a bit at tt, 37 C; the whole macro draws 1.19 uA at ff with EN
+low. Each block's bench also ran once at the crossings of the supply,
+temperature and passive ranges (`doc/crossings.rst`), with no bit error and
+no row missed there. The CI run took 232 CPU minutes, over the 200 that CI
+is allowed, and 31.6 minutes on eight cores (`doc/cpu_time.rst`).
+
+The delay curve is from the delay_line runs of the same CI run (schematic
+delay line, `make plots`), and the picture of the drawn column from `make
+column-layout` at this revision.
 
 ![CLK to SAE against CODE](doc/delay_codes.png)
+
+![The drawn column slice](doc/column_layout.png)
 
 ## Using it
 
