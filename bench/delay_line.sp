@@ -76,8 +76,8 @@ xwlenp vdd wlen vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 m=1
 
 .save v(clk) v(sae) v(en) v(xdelay.nbias)
 
-* the starved stages follow nbias within a fraction of a millivolt, so the default reltol
-* puts about 1% on every delay: keep 1e-4 here, as in the read bench
+* the default reltol put the delays about 1% late against Gear: keep 1e-4 here, as in the
+* read bench
 .option reltol=1e-4
 
 .control

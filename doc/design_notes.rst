@@ -174,9 +174,10 @@ Trapezoidal integration at the default reltol moves SAE
 
 With trapezoidal integration at the default reltol the read bench put SAE
 133 ps (6.7%) later at tt than Gear at reltol 1e-4, and the delay_line bench
-put code 5 23 ps later. The starved stages take their current from nbias,
-and a few tenths of a millivolt on nbias, the Newton tolerance at
-reltol 1e-3, moves every stage by about 1%. A delay_line run at reltol
+put code 5 23 ps later. The error follows the step control: in the first
+read of a four-cycle deck the delay stages' ramps were crossed with 24 time
+points in 3 ns against 120 under Gear, and a tighter truncation tolerance
+(trtol = 1) cut the SAE error from 69 ps to 16 ps. A delay_line run at reltol
 1e-5 agreed with Gear at 1e-4 within 4 ps. The read, delay_line and
 sa_offset benches keep reltol 1e-4 on trapezoidal integration, which costs
 a quarter fewer Newton iterations than Gear at the same reltol; the

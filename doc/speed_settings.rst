@@ -2,10 +2,9 @@ Simulator settings
 ==================
 
 The macro benches run on trapezoidal integration. Where a figure is a delay
-of the sense-enable path, the bench keeps reltol at 1e-4, because the
-starved delay stages take their current from nbias and a few tenths of a
-millivolt there, the Newton tolerance at the default reltol, moves every
-stage by about 1%. The first-cut macro ran every bench on Gear integration
+of the sense-enable path, the bench keeps reltol at 1e-4, because at the
+default reltol the step control crosses each starved stage's ramp in one or
+two steps and the delays came out 1% to 7% late. The first-cut macro ran every bench on Gear integration
 at reltol 1e-4.
 
 .. list-table::
