@@ -77,11 +77,12 @@ xwlenp vdd wlen vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 m=1
 .save v(clk) v(sae) v(en) v(xdelay.nbias)
 
 * the default reltol put the delays about 1% late against Gear: keep 1e-4 here, as in the
-* read bench
+* read bench; without its own maximum step the run would step no further than the 50 ps print
+* step between edges
 .option reltol=1e-4
 
 .control
-tran 50p 165n
+tran 50p 165n 0 200p
 let half = vdd / 2
 
 * second read of each code, counted from its own clock edge

@@ -113,9 +113,11 @@ def main():
     print(".save v(clk) i(vdd) v(xmacro.xcore.sae) " + " ".join(f"v(q{b})" for b in range(16)))
     print(".save " + " ".join(f"v(xmacro.xcore.wl{row})" for row in range(16)))
     # direct Newton never settles the macro's latches, so go straight to gmin stepping, and the
-    # default reltol put SAE up to 7% late against Gear, so keep reltol at 1e-4
+    # default reltol put SAE up to 7% late against Gear, so keep reltol at 1e-4; the truncation
+    # error sets the step at every edge, and a 1 ns cap in place of 200 ps moved no figure by more
+    # than 4 ps (doc/speed_settings.rst)
     print(".option noopiter reltol=1e-4")
-    print(f".tran 20p {stop * 1e9:.0f}n 0 200p")
+    print(f".tran 20p {stop * 1e9:.0f}n 0 1n")
     print()
     print(".control")
     print("run")

@@ -115,8 +115,10 @@ aresult [done_d pass_valid_d pass_code2_d pass_code1_d pass_code0_d passed3_d pa
 
 .control
 * XSPICE drops trtol to 1 for the whole circuit when A devices are present, which costs about
-* 40% more time points on the transistors. Keep the default of 7 that the other macro benches use.
-set xtrtol=7
+* 40% more time points on the transistors. The screen is judged by its counts, which came out the
+* same at trtol 12 as at 7 and under Gear at tt and ss, for 9% fewer iterations at tt
+* (doc/speed_settings.rst); the read bench keeps its own tighter setting for the timing figures.
+set xtrtol=12
 run
 let last = length(time) - 1
 if v(done)[last] lt vh

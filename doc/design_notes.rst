@@ -268,3 +268,38 @@ every delay stage. It moved the smallest step at tt only from 275 ps to
 inverter set much of each stage's delay, so delay_step still passed. The
 fault now enters the bias resistor at a tenth of its length, which gives a
 140 ps step (delay_line bench at tt, schematic).
+
+Read energy by block
+--------------------
+
+To see where the 2.12 pJ of a read goes, a scratch copy of the read bench
+gave each block of the macro core its own 0 V supply source and integrated
+each over the same fifteen read cycles as the energy figure (tt, extracted
+column, one run; the copy is not kept). The blocks added up to the bench's
+2.124 pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - pJ a read
+   * - sixteen columns (bitlines, precharge, sense amplifiers, Q outputs)
+     - 1.227
+   * - timing control
+     - 0.510
+   * - delay line
+     - 0.204
+   * - row decoder
+     - 0.125
+   * - input latches
+     - 0.058
+
+Within the timing control the SAE driver took 0.204 pJ, the latch-enable
+chain 0.094 pJ, the PRE_N driver 0.077 pJ, the RSTART gate 0.048 pJ, the
+WLEN gate 0.029 pJ and the small gates before them 0.058 pJ. The plan gave
+0.20 pJ to all the control buffers together and 0.40 pJ to the delay line;
+the SAE line (sixteen tails, isolation gates and set/reset gates, and
+4.7 fF of wire a column) is now the largest single load outside the
+columns. Any further cut of the SAE or bitline energy changes the drawn
+column, and stays with the reviewed change of the wordline timing that the
+energy row's pending reason names.

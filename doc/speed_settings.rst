@@ -17,13 +17,17 @@ at reltol 1e-4.
    * - read
      - trapezoidal
      - 1e-4
-     - 200 ps maximum step, ``noopiter``, KLU
-   * - delay_line, sa_offset
+     - 1 ns maximum step, ``noopiter``, KLU
+   * - delay_line
      - trapezoidal
      - 1e-4
-     - KLU
+     - 200 ps maximum step, KLU
+   * - sa_offset
+     - trapezoidal
+     - 1e-4
+     - 50 ps maximum step, KLU
    * - screen
-     - trapezoidal, ``xmu = 0.4``
+     - trapezoidal, ``xmu = 0.4``, trtol 12 (``set xtrtol=12``)
      - 1e-3
      - 200 ps maximum step, ``noopiter``, KLU, controller output delay
        500 ps
@@ -226,6 +230,206 @@ reason that the read bench needs reltol 1e-4. The screen bench no longer
 prints it: the read bench gives the access time on the tighter setting,
 and the screen is judged by its counts alone.
 
+Second comparison, extracted column
+-----------------------------------
+
+The settings above were qualified again on the netlist of this revision:
+sixteen extracted columns with the schematic decoder, delay line and timing
+control. Each case is one ngspice run of the deck that ``signoff sim``
+writes for the read bench (``python3 bench/gen_read.py [--code 3]``), with
+only the ``.option`` and ``.tran`` lines changed, at tt and ss; the
+delay_line and screen cases ran through ``signoff sim`` from copies of the
+project with the bench's setting changed. Gear with reltol 1e-4 and a
+200 ps step is the reference.
+
+Read bench: Gear, reltol 1e-4, 200 ps against trapezoidal, reltol 1e-4,
+1 ns maximum step (the present setting).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - code 5 tt, Gear
+     - code 5 tt, 1 ns
+     - code 5 ss, Gear
+     - code 5 ss, 1 ns
+     - code 3 tt, Gear
+     - code 3 tt, 1 ns
+     - code 3 ss, Gear
+     - code 3 ss, 1 ns
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - access (ns)
+     - 2.4730
+     - 2.4813
+     - 3.9989
+     - 3.9959
+     - 1.8266
+     - 1.8347
+     - 2.9991
+     - 2.9963
+   * - first read after EN, access (ns)
+     - 2.4448
+     - 2.4598
+     - 3.9989
+     - 3.9904
+     - 1.8238
+     - 1.8256
+     - 2.9991
+     - 2.9963
+   * - CLK to SAE (ns)
+     - 2.0263
+     - 2.0324
+     - 3.1598
+     - 3.1626
+     - 1.3598
+     - 1.3661
+     - 2.1425
+     - 2.1358
+   * - first read after EN, CLK to SAE (ns)
+     - 1.9833
+     - 1.9948
+     - 3.1352
+     - 3.1230
+     - 1.3383
+     - 1.3375
+     - 2.1250
+     - 2.1147
+   * - energy (pJ)
+     - 2.1140
+     - 2.1231
+     - 1.6118
+     - 1.6161
+     - 2.0845
+     - 2.0881
+     - 1.6137
+     - 1.6173
+   * - transient iterations
+     - 39,946
+     - 27,236
+     - 41,353
+     - 26,815
+     - 39,725
+     - 27,122
+     - 40,335
+     - 26,636
+
+The largest difference is 15.0 ps (0.61%), the first access at code 5, tt;
+the energy agrees within 0.43%. The previous setting (200 ps step) gave
+29,558 iterations at code 5, tt, and figures within 4 ps and 0.04% of the
+1 ns step.
+
+delay_line bench, CLK to SAE per code (ps): Gear, reltol 1e-4 at the 50 ps
+print step, against trapezoidal, reltol 1e-4, 200 ps maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt, Gear
+     - tt, 200 ps
+     - ss, Gear
+     - ss, 200 ps
+   * - 0
+     - 450.5
+     - 449.7
+     - 724.6
+     - 723.8
+   * - 1
+     - 728.1
+     - 725.2
+     - 1158.9
+     - 1155.0
+   * - 2
+     - 1037.4
+     - 1037.7
+     - 1640.8
+     - 1641.3
+   * - 3
+     - 1359.9
+     - 1362.8
+     - 2142.5
+     - 2143.5
+   * - 4
+     - 1688.1
+     - 1687.9
+     - 2646.0
+     - 2642.2
+   * - 5
+     - 2017.2
+     - 2018.0
+     - 3148.9
+     - 3150.0
+   * - 6
+     - 2347.3
+     - 2351.2
+     - 3653.2
+     - 3657.2
+   * - 7
+     - 2673.5
+     - 2679.5
+     - 4158.7
+     - 4149.2
+   * - first read after EN
+     - 2009.5
+     - 2016.8
+     - 3159.7
+     - 3168.1
+   * - smallest step
+     - 277.6
+     - 275.5
+     - 434.3
+     - 431.2
+   * - transient iterations
+     - 21,007
+     - 14,539
+     - 20,815
+     - 14,771
+
+The largest difference is 9.5 ps (0.23%), code 7 at ss. Before, the bench
+had no maximum step of its own, so it stepped no further than its 50 ps
+print step.
+
+Screen bench, to its end at 1700 ns (trapezoidal, default reltol,
+``xmu = 0.4``, 200 ps, controller output delay 500 ps), against the Gear
+runs of the first comparison, whose counts were 3; 0, 1, 3; 0, 0, 0 at tt
+and ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, trtol 7
+     - tt, trtol 12
+     - ss, trtol 12
+   * - codes_passed
+     - 3
+     - 3
+     - 3
+   * - errors, pass_valid, pass_code
+     - 0, 1, 3
+     - 0, 1, 3
+     - 0, 1, 3
+   * - fail_valid, fail_addr, fail_code
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - transient iterations
+     - 81,971
+     - 74,378
+     - 67,506
+
+The counts agree, and trtol 12 took 9.3% fewer iterations at tt. Adding
+reltol 2e-3 to it gave the same counts with 70,873 iterations at tt and
+67,642 at ss; that setting was not taken, for 4.7% at one corner.
+
 Settings that did not hold
 --------------------------
 
@@ -248,6 +452,30 @@ not hold:
 A 1 ns maximum step at the default reltol, in a run started with ``uic``,
 gave 40 bit errors in the read bench at tt, in the first read and in a
 write cycle; the same run with a 200 ps step gave none.
+
+On the extracted column (second comparison):
+
+- The screen with a 1 ns maximum step stopped with 'timestep too small'
+  (no node named) at 1386 ns at tt, and at 1436 ns with a 1.2 ns
+  controller output delay; with a 400 ps step it stopped at 376 ns at tt
+  and 387 ns at ss, and at 348 ns at ss with a 1 ns output delay. The
+  co-simulation model does not take back a time step that the analog
+  solver rejects, and a longer step gives it longer rejected steps; the
+  screen keeps 200 ps.
+- The read bench at reltol 1e-3 with trtol 1 and a 1 ns step (23,058
+  iterations at code 5, tt) put the energy 1.19% above Gear at tt, code 5,
+  outside 1%. At reltol 5e-4 with trtol 1 the figures held, but the run
+  took 29,295 iterations, no fewer than the setting it would replace.
+- ``xmu = 0.4`` on the read bench moved CLK to SAE by up to 111 ps
+  against Gear over the first five cycles (reltol 3e-4 and 1e-4, xmu 0.4
+  and 0.3); it damps the starved ramps as well as the ringing.
+- vntol 1e-5, abstol 1e-10 and itl4 30 changed the read bench's
+  iterations by at most 2.1% over its first five cycles, and Gear at the
+  default reltol gave the screen no fewer iterations than trapezoidal
+  integration (first 120 ns).
+- The delay_line bench at the default reltol with trtol 1 and a 1 ns step
+  put the first read after EN 33.7 ps (1.07%) and code 4 27.3 ps (1.03%)
+  late at ss.
 
 Cost
 ----
