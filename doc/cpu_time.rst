@@ -2,12 +2,15 @@ CPU time
 ========
 
 The figures below are from one ``.ci/run`` in a clean clone with an empty
-HOME, on the eight cores of this machine, at the commit that added the
-trapezoidal settings and the drawn column. GNU time around the test command
-gave the sum of every process that it started. The time of each ngspice run
-is the span from its deck to the last line of its log; every run is one
-thread, and signoff runs one a core, so the span is close to the run's CPU
-time on a machine with all cores busy.
+HOME, on the eight cores of this machine, at the commit that moved the read
+bench to a 1 ns maximum step, the delay_line bench to 200 ps and the screen
+to trtol 12 (``doc/speed_settings.rst``, second comparison). GNU time around
+the test command gave the sum of every process that it started. The time of
+each ngspice run is the span from its deck to the last line of its log;
+every run is one thread, and signoff runs one a core, so the span is close
+to the run's CPU time on a machine with all cores busy. The last column is
+the same bench in the clean-clone run of the commit before (the trapezoidal
+settings and the drawn column), for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -17,73 +20,95 @@ time on a machine with all cores busy.
      - Runs
      - Per run
      - CPU minutes
+     - Run before
    * - screen, 170 cycles
      - alder_margin
      - 5
-     - 24.5 to 29.3 min
+     - 26.3 to 29.8 min
+     - 138.2
      - 132.2
    * - read, 38 cycles, extracted column
      - alder_margin
      - 6 (five corners, ss also at 85 C)
-     - 10.3 to 11.3 min
+     - 10.8 to 12.5 min
+     - 68.2
      - 65.8
    * - sa_offset, eight-step bisection
      - alder_margin
      - 150
-     - 4.5 to 10.1 s
+     - 5.1 to 10.1 s
+     - 17.1
      - 15.1
    * - delay_line
      - alder_margin
      - 5
-     - 82 to 104 s
+     - 63 to 76 s
+     - 5.7
      - 7.7
    * - snm, write_trip
      - alder_margin
      - 400
      - 0.2 to 0.5 s
+     - 2.3
      - 1.9
    * - leakage
      - alder_margin
      - 2
-     - 10 to 11 s
+     - 12 s
+     - 0.4
      - 0.3
    * - circuit fault, delay_line at tt
      - alder_margin
      - 1
-     - 69 s
+     - 73 s
+     - 1.2
      - 1.1
    * - snm, and the layout fault
      - bitcell
      - 400
-     - 0.2 to 1.1 s
+     - 0.2 to 0.9 s
+     - 2.4
      - 1.9
    * - sa_offset
      - column
      - 30
-     - 5.7 to 12.5 s
+     - 7.8 to 17.3 s
+     - 5.3
      - 3.6
    * - all ngspice runs
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 240.8
      - 229.8
 
-The whole run took 13,845 s user and 89 s system CPU, 232 CPU minutes, and
-1,899 s (31.6 minutes) of wall time. The sign-off's simulations took
-1,758 s of that wall time; DRC, LVS and extraction of the drawn cells took
-under a minute each.
+The whole run took 14,531 s user and 106 s system CPU, 244 CPU minutes, and
+1,963 s (32.7 minutes) of wall time. The sign-off of the models
+configuration took 1,791 s of its simulations' wall time; DRC, LVS and
+extraction of the drawn cells took under a minute each.
 
 This is over the 200 CPU minutes that CI is allowed, which is open in
-``signoff/pending``. The first-cut macro took 464 CPU minutes and 88
-minutes on eight cores. The speed-up came from trapezoidal integration
-(``doc/speed_settings.rst``): in the settings comparison, on a shared
-machine, a screen run took about 76 minutes under Gear at reltol 1e-4 and
-27 minutes under its present setting, and a read run about 21 minutes
-under Gear and 12 to 14 under trapezoidal integration at reltol 1e-4. The two whole-macro benches still
-cost 9 to 10 CPU seconds a 10 ns cycle with all eight cores busy, against
-the 6.5 s that the budget needs: each Newton iteration evaluates about
-2,900 PSP devices, at 16 to 24 ms an iteration on a loaded machine. The
-read bench keeps reltol 1e-4, which costs about 80% more iterations than
-the screen's setting, because its access and SAE figures moved by up to
-6.7% at the default reltol. On a two-core machine the same run would take
-about 116 minutes, close to the 120-minute limit of a landing.
+``signoff/pending``, and it is more than the run before although the
+changed benches took fewer Newton iterations: in the settings record the
+read bench went from 29,558 to 27,236 transient iterations at tt (-8%), the
+screen from 81,971 to 74,378 at tt (-9%) and the delay_line bench from a
+50 ps to a 200 ps step. The benches that did not change ran 13% to 47%
+longer than in the run before (sa_offset 17.1 against 15.1 minutes, the
+column's sa_offset 5.3 against 3.6, snm and write_trip 2.3 against 1.9), so
+this machine ran the same work more slowly on this day; in this day's own
+runs a whole-macro Newton iteration took 25 to 26 ms, alone on the machine
+or with it full. Scaled by the unchanged benches together (27.5 against
+22.8 minutes, a factor 1.21) the run would have taken about 202 CPU minutes
+on the machine of the run before, and scaled by sa_offset alone (1.13)
+about 216.
+
+The two whole-macro benches cost 9 to 10 CPU seconds a 10 ns cycle, against
+the 6.5 s that the budget needs. Device evaluation is over 90% of each run
+(the log's matrix load time): about 2,950 PSP devices, each a kit
+subcircuit with its own model card, at 8 to 9 us each an iteration, and
+about 4 Newton iterations a time point. A longer maximum step, looser
+Newton tolerances, Gear integration and a looser reltol on the read bench
+did not hold or did not help (``doc/speed_settings.rst``, settings that did
+not hold). The first-cut macro took 464 CPU minutes and 88 minutes on eight
+cores. On a two-core machine this run would take about 122 minutes, over
+the 120-minute limit of a landing.

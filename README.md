@@ -61,10 +61,10 @@ alone.
 | model access time against transistors at the same corner | at most 10 |  | % |  |  |  | not measured |
 | pattern written and read back, whole macro, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | pattern written and read back, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| read access, clock to valid data, default code, 0 C | at most 5 | 4.0144 | ns | ss | 4.0144 | 4.0144 | met on the schematic |
-| read access, clock to valid data, default code, 85 C | at most 5 | 3.6626 | ns | ss temp=85 | 3.6626 | 3.6626 | met on the schematic |
-| read access at typical, extracted | at most 3 | 2.4853 | ns | tt | 2.4853 | 2.4853 | met on the schematic (stretch) |
-| read energy per 16-bit word | at most 2 | 2.1238 | pJ | tt | 2.1238 | 2.1238 | missed on the schematic |
+| read access, clock to valid data, default code, 0 C | at most 5 | 3.9959 | ns | ss | 3.9959 | 3.9959 | met on the schematic |
+| read access, clock to valid data, default code, 85 C | at most 5 | 3.6647 | ns | ss temp=85 | 3.6647 | 3.6647 | met on the schematic |
+| read access at typical, extracted | at most 3 | 2.4813 | ns | tt | 2.4813 | 2.4813 | met on the schematic (stretch) |
+| read energy per 16-bit word | at most 2 | 2.1231 | pJ | tt | 2.1231 | 2.1231 | missed on the schematic |
 | read SNM, mean minus 3 sigma | at least 50 | 80.897 | mV | ff, 3sigma of 40 samples | 80.897 | 262.13 | met |
 | write trip mean, tt | at least 100, at most 900 | 501.29 | mV | tt, mean of 40 samples | 501.29 | 501.29 | met |
 | write trip sigma, tt | no limit | 16.827 | mV | tt, sigma of 40 samples | 16.827 | 16.827 | measured (stretch) |
@@ -79,8 +79,8 @@ alone.
 | sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 5.6451 | mV | ss, sigma of 30 samples | 5.5213 | 5.6451 | met on the schematic |
 | array standby leakage | at most 400 | 301.1 | nA | ff | 301.1 | 301.1 | met on the schematic |
 | standby leakage per bit at 37 C | at most 300 | 36.969 | pA | tt temp=37 | 36.969 | 36.969 | met on the schematic (stretch) |
-| smallest step between adjacent delay codes | at least 200 | 275.51 | ps | tt | 275.51 | 275.51 | met on the schematic |
-| code 0 is fastest, each code slower than the one below | at least 0 | 179.84 | ps | ff | 179.84 | 432.06 | met on the schematic |
+| smallest step between adjacent delay codes | at least 200 | 275.54 | ps | tt | 275.54 | 275.54 | met on the schematic |
+| code 0 is fastest, each code slower than the one below | at least 0 | 180.22 | ps | ff | 180.22 | 431.21 | met on the schematic |
 | self-checking bench of the controller around the model | at most 0 |  | failures |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | routed controller, violations | at most 0 |  | violations |  |  |  | not measured |
@@ -103,21 +103,21 @@ Further figures of the same run (extracted column):
 
 | Figure | tt | ss 0 C | ss 85 C | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| read access, CLK to Q at code 5 (ns) | 2.49 | 4.01 | 3.66 | 1.64 | 3.06 | 2.85 |
-| first read after EN, EN 3 ns ahead (ns) | 2.46 | 4.01 | 3.62 | 1.63 | 3.06 | 2.82 |
+| read access, CLK to Q at code 5 (ns) | 2.48 | 4.00 | 3.66 | 1.64 | 3.06 | 2.85 |
+| first read after EN, EN 3 ns ahead (ns) | 2.46 | 3.99 | 3.63 | 1.63 | 3.06 | 2.81 |
 | read energy a word (pJ) | 2.12 | 1.62 | 1.66 | 2.87 | 1.67 | 1.72 |
 | bit errors in the read bench | 0 | 0 | 0 | 0 | 0 | 0 |
 | highest unselected wordline (VDD) | 0.019 | 0.016 | 0.017 | 0.025 | 0.021 | 0.018 |
-| CLK to SAE at code 0 / 5 / 7, delay_line bench (ns) | 0.45 / 2.02 / 2.69 | 0.72 / 3.15 / 4.16 | | 0.32 / 1.36 / 1.81 | 0.56 / 2.47 / 3.26 | 0.59 / 2.23 / 2.92 |
-| smallest delay step (ps) | 276 | 432 | | 180 | 337 | 293 |
-| EN to bias settled (ns) | 1.56 | 2.30 | | 1.03 | 1.86 | 1.54 |
+| CLK to SAE at code 0 / 5 / 7, delay_line bench (ns) | 0.45 / 2.02 / 2.68 | 0.72 / 3.15 / 4.15 | | 0.32 / 1.36 / 1.81 | 0.56 / 2.46 / 3.26 | 0.59 / 2.23 / 2.91 |
+| smallest delay step (ps) | 276 | 431 | | 180 | 337 | 291 |
+| EN to bias settled (ns) | 1.55 | 2.30 | | 1.01 | 1.86 | 1.53 |
 
 Standby: 301 nA in the array ground at ff, 1.32 V, 85 C (1.18 nA a bit),
 and 37 pA a bit at tt, 37 C; the whole macro draws 1.19 uA at ff with EN
 low. Each block's bench also ran once at the crossings of the supply,
 temperature and passive ranges (`doc/crossings.rst`), with no bit error and
-no row missed there. The CI run took 232 CPU minutes, over the 200 that CI
-is allowed, and 31.6 minutes on eight cores (`doc/cpu_time.rst`).
+no row missed there. The CI run took 244 CPU minutes, over the 200 that CI
+is allowed, and 32.7 minutes on eight cores (`doc/cpu_time.rst`).
 
 The delay curve is from the delay_line runs of the same CI run (schematic
 delay line, `make plots`), and the picture of the drawn column from `make
