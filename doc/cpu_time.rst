@@ -106,7 +106,7 @@ The two whole-macro benches cost 9 to 10 CPU seconds a 10 ns cycle, against
 the 6.5 s that the budget needs. Device evaluation is over 90% of each run
 (the log's matrix load time): about 2,950 PSP devices, each a kit
 subcircuit with its own model card, at 8 to 9 us each an iteration, and
-about 4 Newton iterations a time point. A longer maximum step, looser
+4 to 5 Newton iterations a time point (read and screen). A longer maximum step, looser
 Newton tolerances, Gear integration and a looser reltol on the read bench
 did not hold or did not help (``doc/speed_settings.rst``, settings that did
 not hold). The first-cut macro took 464 CPU minutes and 88 minutes on eight

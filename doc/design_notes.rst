@@ -303,3 +303,15 @@ the SAE line (sixteen tails, isolation gates and set/reset gates, and
 columns. Any further cut of the SAE or bitline energy changes the drawn
 column, and stays with the reviewed change of the wordline timing that the
 energy row's pending reason names.
+
+Screen stopped at a longer maximum step
+---------------------------------------
+
+To cut the screen's CPU time its maximum step was raised from 200 ps. At
+1 ns the run stopped with 'timestep too small' and no node named at 1386 ns
+(tt), and at 400 ps at 376 ns (tt) and 387 ns (ss); a longer controller
+output delay (1.2 ns, 1 ns) did not prevent it. The co-simulated controller
+does not take back a time step that the analog solver rejects, and a longer
+maximum step makes the rejected steps longer. The screen keeps its 200 ps
+step and took its saving from trtol 12 instead (``doc/speed_settings.rst``,
+second comparison).
