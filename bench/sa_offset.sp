@@ -1,14 +1,15 @@
 * sense-amplifier offset on a bitline populated with sixteen cells, by bisection on the bitline differential
 .include $ROOT/spice/column.spice
-.param dv=0
 .csparam vh={vdd/2}
+.csparam vfull={vdd}
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* bitline levels: the lower side sits dv below vdd, through a 2 kohm source
-vbl bl_src 0 {vdd - (abs(dv) - dv) / 2}
-vblb blb_src 0 {vdd - (abs(dv) + dv) / 2}
+* bitline levels, each through a 2 kohm source: for a trial differential dv the search puts bl at
+* vdd and blb at vdd - dv when dv > 0, and bl at vdd + dv and blb at vdd when dv < 0
+vbl bl_src 0 {vdd}
+vblb blb_src 0 {vdd}
 rbl bl_src bl 2k
 rblb blb_src blb 2k
 
@@ -43,9 +44,19 @@ let high = 0.06
 let trial = 0
 while trial < 8
   let middle = (low + high) / 2
-  alterparam dv = $&middle
-  reset
-  tran 10p 3.4n 0 50p
+  * alter sets the two sources without the reset that alterparam needs, which loaded the circuit
+  * again on every trial; a 200 ps cap in place of 50 ps left the latch edge to the truncation
+  * error control (27 of 30 samples the same at tt and 28 of 30 at ss, the rest one bisection step
+  * apart, doc/speed_settings.rst)
+  let vlow = vfull - abs(middle)
+  if middle > 0
+    alter vbl dc = $&vfull
+    alter vblb dc = $&vlow
+  else
+    alter vbl dc = $&vlow
+    alter vblb dc = $&vfull
+  end
+  tran 10p 3.4n 0 200p
   meas tran qout find v(q) at=3.3n
   if qout > vh
     let high = middle

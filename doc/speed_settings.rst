@@ -16,7 +16,7 @@ at reltol 1e-4.
      - Other settings
    * - read
      - trapezoidal
-     - 1e-4
+     - 1e-4, 1e-3 for the first fifteen writes
      - 1 ns maximum step, ``noopiter``, KLU
    * - delay_line
      - trapezoidal
@@ -25,7 +25,7 @@ at reltol 1e-4.
    * - sa_offset
      - trapezoidal
      - 1e-4
-     - 50 ps maximum step, KLU
+     - 200 ps maximum step, KLU, sources set by ``alter``
    * - screen
      - trapezoidal, ``xmu = 0.4``, trtol 12 (``set xtrtol=12``)
      - 1e-3
@@ -429,6 +429,102 @@ and ss:
 The counts agree, and trtol 12 took 9.3% fewer iterations at tt. Adding
 reltol 2e-3 to it gave the same counts with 70,873 iterations at tt and
 67,642 at ss; that setting was not taken, for 4.7% at one corner.
+
+Third comparison, writes and offset search
+------------------------------------------
+
+Two more cuts were qualified on the same netlist (sixteen extracted columns,
+schematic periphery). Each ran through ``signoff sim`` from a copy of the
+project with only the bench changed, on a shared machine.
+
+The read bench now runs its first fifteen writes (20 ns to 170 ns) at the
+default reltol. They give no time or energy figure; the first read after EN
+before them and the last write, the sixteen reads and the read-write-read
+after them stay at 1e-4. The control section stops the transient at each
+boundary, sets the option and resumes. Against the Gear runs of the second
+comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - code 5 tt, Gear
+     - code 5 tt, split
+     - code 5 ss, Gear
+     - code 5 ss, split
+     - code 3 tt, Gear
+     - code 3 tt, split
+     - code 3 ss, Gear
+     - code 3 ss, split
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - access (ns)
+     - 2.4730
+     - 2.4792
+     - 3.9989
+     - 3.9967
+     - 1.8266
+     - 1.8345
+     - 2.9991
+     - 2.9963
+   * - first read after EN, access (ns)
+     - 2.4448
+     - 2.4598
+     - 3.9989
+     - 3.9904
+     - 1.8238
+     - 1.8256
+     - 2.9991
+     - 2.9963
+   * - CLK to SAE (ns)
+     - 2.0263
+     - 2.0302
+     - 3.1598
+     - 3.1622
+     - 1.3598
+     - 1.3661
+     - 2.1425
+     - 2.1418
+   * - first read after EN, CLK to SAE (ns)
+     - 1.9833
+     - 1.9948
+     - 3.1352
+     - 3.1229
+     - 1.3383
+     - 1.3375
+     - 2.1250
+     - 2.1147
+   * - energy (pJ)
+     - 2.1140
+     - 2.1231
+     - 1.6118
+     - 1.6161
+     - 2.0845
+     - 2.0888
+     - 1.6137
+     - 1.6173
+
+The largest difference is 15.0 ps (0.61%), the first access at code 5, tt,
+as before, and the energy agrees within 0.43%. The figures are those of the
+setting before within 2.1 ps and 0.04%. The two runs of ``signoff sim
+read --corner tt`` (tt, and tt at 85 C) took 18 min 44 s of user CPU
+against 20 min 57 s before, 10.6% less.
+
+The sa_offset bench now sets the bitline sources with ``alter`` instead of
+``alterparam`` and ``reset``, which loaded the circuit again for each of the
+eight trials, and caps its step at 200 ps instead of 50 ps. Over the 30
+fixed-seed samples of ``signoff sim ... sa_offset``, 27 offsets at tt and 28
+at ss came out the same, and the rest one bisection step (0.47 mV) apart.
+The sigma went from 5.533 to 5.571 mV at tt and from 5.645 to 5.676 mV at
+ss (0.7% and 0.5%). User CPU fell from 199 s to 111 s at tt and from 230 s
+to 138 s at ss.
 
 Settings that did not hold
 --------------------------
