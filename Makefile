@@ -7,7 +7,7 @@ CORNER ?= ss
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist read-typ corners crossings schematics benches plots test clean
+.PHONY: all netlist read-typ corners crossings margin-scan schematics benches plots test clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -30,6 +30,13 @@ corners: all
 CROSSINGS := ss,ff_hot_low,ss_hot_high,ss_res_bcs,ff_res_wcs
 crossings: all
 	signoff sim bench/crossings.toml snm write_trip sa_offset delay_line leakage read --corner $(CROSSINGS) --samples 0
+
+# the full transistor code walk with the controller, recorded with its failures
+margin-scan: all
+	@mkdir -p records
+	signoff sim bench/scan.toml margin_scan --corner $(CORNER) --out build/signoff/scan_$(CORNER) > build/margin_scan_$(CORNER).log 2>&1; \
+	status=$$?; python3 -m measure.scan_record $(CORNER) build/margin_scan_$(CORNER).log > records/margin_scan_$(CORNER).rst; \
+	record=$$?; cat records/margin_scan_$(CORNER).rst; exit $$(( status | record ))
 
 # leaf schematics typed out from their device tables (the bitcell is drawn by hand)
 TABLES := $(wildcard xschem/tables/*.txt)
