@@ -10,3 +10,11 @@ all: rtl
 $(RTL_BUILD)/bist.vvp: rtl/bist.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s bist -o $@ $<
+
+.PHONY: bist-reset bist-flow
+bist-reset:
+	signoff sim $(CONFIG) bist_reset --corner tt
+
+# the controller through the stock OpenROAD flow, timed at the slow and fast Liberty corners
+bist-flow:
+	signoff sim $(CONFIG) bist_flow --corner tt

@@ -130,7 +130,8 @@ column-layout` at this revision.
 ## Using it
 
 The project needs the machine's EDA tools (ngspice 45, xschem, Icarus
-Verilog, Magic, KLayout with its Python module) and the IHP SG13G2 kit under
+Verilog, Magic, KLayout with its Python module, Yosys, OpenROAD and OpenSTA,
+with the OpenROAD flow scripts under `FLOW_HOME`) and the IHP SG13G2 kit under
 `PDK_ROOT`, and `signoff`, the sign-off command of this machine, which judges
 every bench against the locked limits and checks the drawn cells' DRC and
 LVS.
@@ -163,6 +164,7 @@ later reads, needs 1 ns.
 | `layout/` | Magic Tcl that draws the bitcell and the column slice from the kit's device generators, and `rules.py`, the project's own LU.b and wide-metal spacing check |
 | `spice/` | levels above the leaves, SPICE: `column.spice`, `decoder.spice`, `delay_line.spice`, `sram16x16.spice` |
 | `rtl/` | `bist.sv`, the march self-test controller |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints, timing at the slow and fast Liberty corners |
 | `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges |
 | `measure/` | measurement code: SNM, Gaussian statistics, sensing window |
 | `signoff/` | the locked limits (a copy, never edited), the configurations (the macro, the drawn bitcell, the drawn column) and the list of open items |
