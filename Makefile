@@ -31,10 +31,9 @@ CROSSINGS := ss,ff_hot_low,ss_hot_high,ss_res_bcs,ff_res_wcs
 crossings: all
 	signoff sim bench/crossings.toml snm write_trip sa_offset delay_line leakage read --corner $(CROSSINGS) --samples 0
 
-# leaf schematics typed out from their device tables (the bitcell is drawn by hand)
-TABLES := $(wildcard xschem/tables/*.txt)
+# the tap multiplexer's eight lanes are generated, every other leaf is drawn in xschem
 schematics:
-	for table in $(TABLES); do python3 xschem/typeout.py $$table > xschem/$$(basename $$table .txt).sch || exit 1; done
+	python3 xschem/tap_mux.py xschem/tap_mux.sch
 
 # regenerate the typed-out benches after a change to their generators
 benches:

@@ -4,32 +4,41 @@ K {}
 V {}
 S {}
 E {}
+T {complement, drives four
+nand3 inputs} 85 35 0 0 0.2 0.2 {}
+T {complement pull-up} 85 -85 0 0 0.2 0.2 {}
+T {true output, drives four
+nand3 inputs} 425 35 0 0 0.2 0.2 {}
+T {true output pull-up} 425 -85 0 0 0.2 0.2 {}
+N -200 -170 560 -170 {}
+N -200 170 560 170 {}
+N 20 -90 20 -170 {}
+N 20 90 20 170 {}
+N 20 -60 40 -60 {}
+N 40 -60 40 -170 {}
+N 20 60 40 60 {}
+N 40 60 40 170 {}
+N 20 -30 20 30 {}
+N -20 -60 -20 60 {}
+N 360 -90 360 -170 {}
+N 360 90 360 170 {}
+N 360 -60 380 -60 {}
+N 380 -60 380 -170 {}
+N 360 60 380 60 {}
+N 380 60 380 170 {}
+N 360 -30 360 30 {}
+N 320 -60 320 60 {}
+N -200 0 -20 0 {}
+N 20 0 320 0 {}
+N 160 0 160 130 {}
+N 160 130 620 130 {}
+N 360 0 620 0 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=a}
-C {devices/opin.sym} -200 40 0 0 {name=p2 lab=a_t}
-C {devices/opin.sym} -200 80 0 0 {name=p3 lab=a_c}
-C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=a_c}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=a}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
-T {complement, drives four nand3 inputs} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPINV l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6 lab=a}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l7 lab=a_c}
-C {devices/lab_pin.sym} 520 100 0 0 {name=l8 lab=vdd}
-T {complement pull-up} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNBUF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 0 {name=l9 lab=a_t}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l10 lab=a_c}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l12 lab=vss}
-T {true output, drives four nand3 inputs} 840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MPBUF l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 70 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 lab=a_c}
-C {devices/lab_pin.sym} 1120 130 0 0 {name=l15 lab=a_t}
-C {devices/lab_pin.sym} 1120 100 0 0 {name=l16 lab=vdd}
-T {true output pull-up} 1140 140 0 0 0.2 0.2 {}
+C {devices/opin.sym} 620 0 0 0 {name=p2 lab=a_t}
+C {devices/opin.sym} 620 130 0 0 {name=p3 lab=a_c}
+C {devices/iopin.sym} -200 -170 0 1 {name=p4 lab=vdd}
+C {devices/iopin.sym} -200 170 0 1 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MPINV l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 60 0 0 {name=MNBUF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -60 0 0 {name=MPBUF l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -4,45 +4,57 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=a}
-C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=b}
-C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=wlen}
-C {devices/opin.sym} -200 120 0 0 {name=p4 lab=y_n}
-C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=y_n}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=a}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=mid_a}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
-T {three in series into four nor2 inputs and 6 fF of wire} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 0 {name=l5 lab=mid_a}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6 lab=b}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l7 lab=mid_b}
-C {devices/lab_pin.sym} 520 100 0 0 {name=l8 lab=vss}
-T {series stack} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 0 {name=l9 lab=mid_b}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l10 lab=wlen}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l12 lab=vss}
-T {wlen at the bottom, the last input to arrive} 840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 70 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 lab=a}
-C {devices/lab_pin.sym} 1120 130 0 0 {name=l15 lab=y_n}
-C {devices/lab_pin.sym} 1120 100 0 0 {name=l16 lab=vdd}
-T {parallel pull-up} 1140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 70 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l18 lab=b}
-C {devices/lab_pin.sym} 1420 130 0 0 {name=l19 lab=y_n}
-C {devices/lab_pin.sym} 1420 100 0 0 {name=l20 lab=vdd}
-T {parallel pull-up} 1440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MPC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 70 0 0 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l22 lab=wlen}
-C {devices/lab_pin.sym} 1720 130 0 0 {name=l23 lab=y_n}
-C {devices/lab_pin.sym} 1720 100 0 0 {name=l24 lab=vdd}
-T {parallel pull-up, ends the wordline when wlen falls} 1740 140 0 0 0.2 0.2 {}
+T {three in series into four
+nor2 inputs and 6 fF of wire} 85 -5 0 0 0.2 0.2 {}
+T {series stack} 85 95 0 0 0.2 0.2 {}
+T {wlen at the bottom, the last
+input to arrive} 85 195 0 0 0.2 0.2 {}
+T {parallel pull-up} 85 -185 0 0 0.2 0.2 {}
+T {parallel pull-up} 345 -185 0 0 0.2 0.2 {}
+T {parallel pull-up, ends
+the wordline when wlen
+falls} 605 -185 0 0 0.2 0.2 {}
+N -240 -240 760 -240 {}
+N -240 300 760 300 {}
+N 20 -190 20 -240 {}
+N 20 -160 40 -160 {}
+N 40 -160 40 -240 {}
+N 20 -130 20 -100 {}
+N -20 -160 -60 -160 {}
+N 280 -190 280 -240 {}
+N 280 -160 300 -160 {}
+N 300 -160 300 -240 {}
+N 280 -130 280 -100 {}
+N 240 -160 200 -160 {}
+N 540 -190 540 -240 {}
+N 540 -160 560 -160 {}
+N 560 -160 560 -240 {}
+N 540 -130 540 -100 {}
+N 500 -160 460 -160 {}
+N 20 -100 800 -100 {}
+N 20 -10 20 -100 {}
+N 20 50 20 90 {}
+N 20 150 20 190 {}
+N 20 250 20 300 {}
+N 20 20 40 20 {}
+N 20 120 40 120 {}
+N 20 220 40 220 {}
+N 40 20 40 300 {}
+N -240 20 -20 20 {}
+N -240 120 -20 120 {}
+N -240 220 -20 220 {}
+C {devices/ipin.sym} -240 20 0 0 {name=p1 lab=a}
+C {devices/ipin.sym} -240 120 0 0 {name=p2 lab=b}
+C {devices/ipin.sym} -240 220 0 0 {name=p3 lab=wlen}
+C {devices/opin.sym} 800 -100 0 0 {name=p4 lab=y_n}
+C {devices/iopin.sym} -240 -240 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -240 300 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=MNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=MPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -160 0 0 {name=MPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -160 0 0 {name=MPC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -60 -160 0 0 {name=l1 lab=a}
+C {devices/lab_pin.sym} 200 -160 0 0 {name=l2 lab=b}
+C {devices/lab_pin.sym} 460 -160 0 0 {name=l3 lab=wlen}

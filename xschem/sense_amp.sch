@@ -4,183 +4,277 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=bl}
-C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=blb}
-C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=sae}
-C {devices/opin.sym} -200 120 0 0 {name=p4 lab=q}
-C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MPISOL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=bl}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=sae}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=sa}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vdd}
-T {isolation, on until sae, passes the bitline level to the drain; small, it loads sae} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPISOR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 0 {name=l5 lab=blb}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6 lab=sae}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l7 lab=sab}
-C {devices/lab_pin.sym} 520 100 0 0 {name=l8 lab=vdd}
-T {isolation, mirror of MPISOL} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNINL l=0.25u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 0 {name=l9 lab=sa}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l10 lab=sab}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l12 lab=vss}
-T {input pair, 0.7 um2 for about 8 mV offset sigma, two fingers for the common centroid; its gate loads the bitline} 840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MNINR l=0.25u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 70 0 0 {name=l13 lab=sab}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 lab=sa}
-C {devices/lab_pin.sym} 1120 130 0 0 {name=l15 lab=tail}
-C {devices/lab_pin.sym} 1120 100 0 0 {name=l16 lab=vss}
-T {input pair, mirror of MNINL} 1140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 100 0 0 {name=MPLDL l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 70 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l18 lab=sab}
-C {devices/lab_pin.sym} 1420 130 0 0 {name=l19 lab=sa}
-C {devices/lab_pin.sym} 1420 100 0 0 {name=l20 lab=vdd}
-T {latch load, long to cut its share of the offset, narrow because its gate loads the bitline} 1440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MPLDR l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 70 0 0 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l22 lab=sa}
-C {devices/lab_pin.sym} 1720 130 0 0 {name=l23 lab=sab}
-C {devices/lab_pin.sym} 1720 100 0 0 {name=l24 lab=vdd}
-T {latch load, mirror of MPLDL} 1740 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNTAIL l=0.13u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l25 lab=tail}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l26 lab=sae}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l28 lab=vss}
-T {tail, resolves the latch in about 200 ps at tt; narrow because sixteen of them load sae and read energy} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNSENL l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 270 0 0 {name=l29 lab=fall_l}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l30 lab=sa}
-C {devices/lab_pin.sym} 520 330 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 520 300 0 0 {name=l32 lab=vss}
-T {skewed detector, threshold below vdd/2 so the common-mode dip does not trip it} 540 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MPSENL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=sa}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l35 lab=fall_l}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l36 lab=vdd}
-T {skewed detector pull-up, minimum} 840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MNSENR l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 270 0 0 {name=l37 lab=fall_r}
-C {devices/lab_pin.sym} 1080 300 0 0 {name=l38 lab=sab}
-C {devices/lab_pin.sym} 1120 330 0 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 1120 300 0 0 {name=l40 lab=vss}
-T {detector, mirror of MNSENL} 1140 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPSENR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 270 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l42 lab=sab}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l43 lab=fall_r}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l44 lab=vdd}
-T {detector, mirror of MPSENL} 1440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MNSETA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 270 0 0 {name=l45 lab=set_n}
-C {devices/lab_pin.sym} 1680 300 0 0 {name=l46 lab=sae}
-C {devices/lab_pin.sym} 1720 330 0 0 {name=l47 lab=set_mid}
-C {devices/lab_pin.sym} 1720 300 0 0 {name=l48 lab=vss}
-T {set gate, only while sae is high} 1740 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MNSETB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 470 0 0 {name=l49 lab=set_mid}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l50 lab=fall_r}
-C {devices/lab_pin.sym} 220 530 0 0 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 220 500 0 0 {name=l52 lab=vss}
-T {set when the blb side fell, so the cell held 1} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=MPSETA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 470 0 0 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 480 500 0 0 {name=l54 lab=sae}
-C {devices/lab_pin.sym} 520 530 0 0 {name=l55 lab=set_n}
-C {devices/lab_pin.sym} 520 500 0 0 {name=l56 lab=vdd}
-T {set gate pull-up, minimum on sae} 540 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MPSETB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 470 0 0 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l58 lab=fall_r}
-C {devices/lab_pin.sym} 820 530 0 0 {name=l59 lab=set_n}
-C {devices/lab_pin.sym} 820 500 0 0 {name=l60 lab=vdd}
-T {set gate pull-up} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MNRSTA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 470 0 0 {name=l61 lab=reset_n}
-C {devices/lab_pin.sym} 1080 500 0 0 {name=l62 lab=sae}
-C {devices/lab_pin.sym} 1120 530 0 0 {name=l63 lab=reset_mid}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l64 lab=vss}
-T {reset gate, only while sae is high} 1140 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MNRSTB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l65 lab=reset_mid}
-C {devices/lab_pin.sym} 1380 500 0 0 {name=l66 lab=fall_l}
-C {devices/lab_pin.sym} 1420 530 0 0 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 1420 500 0 0 {name=l68 lab=vss}
-T {reset when the bl side fell, so the cell held 0} 1440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 500 0 0 {name=MPRSTA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 470 0 0 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 1680 500 0 0 {name=l70 lab=sae}
-C {devices/lab_pin.sym} 1720 530 0 0 {name=l71 lab=reset_n}
-C {devices/lab_pin.sym} 1720 500 0 0 {name=l72 lab=vdd}
-T {reset gate pull-up, minimum on sae} 1740 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=MPRSTB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 670 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l74 lab=fall_l}
-C {devices/lab_pin.sym} 220 730 0 0 {name=l75 lab=reset_n}
-C {devices/lab_pin.sym} 220 700 0 0 {name=l76 lab=vdd}
-T {reset gate pull-up} 240 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MNQA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 670 0 0 {name=l77 lab=hold_q}
-C {devices/lab_pin.sym} 480 700 0 0 {name=l78 lab=set_n}
-C {devices/lab_pin.sym} 520 730 0 0 {name=l79 lab=hold_qa}
-C {devices/lab_pin.sym} 520 700 0 0 {name=l80 lab=vss}
-T {output latch nand, narrow for read energy} 540 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MNQB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 670 0 0 {name=l81 lab=hold_qa}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l82 lab=hold_qn}
-C {devices/lab_pin.sym} 820 730 0 0 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 820 700 0 0 {name=l84 lab=vss}
-T {output latch nand, narrow for read energy} 840 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MPQA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 670 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 1080 700 0 0 {name=l86 lab=set_n}
-C {devices/lab_pin.sym} 1120 730 0 0 {name=l87 lab=hold_q}
-C {devices/lab_pin.sym} 1120 700 0 0 {name=l88 lab=vdd}
-T {output latch nand, narrow for read energy} 1140 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MPQB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 670 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 1380 700 0 0 {name=l90 lab=hold_qn}
-C {devices/lab_pin.sym} 1420 730 0 0 {name=l91 lab=hold_q}
-C {devices/lab_pin.sym} 1420 700 0 0 {name=l92 lab=vdd}
-T {output latch nand, narrow for read energy} 1440 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=MNQNA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 670 0 0 {name=l93 lab=hold_qn}
-C {devices/lab_pin.sym} 1680 700 0 0 {name=l94 lab=reset_n}
-C {devices/lab_pin.sym} 1720 730 0 0 {name=l95 lab=hold_qna}
-C {devices/lab_pin.sym} 1720 700 0 0 {name=l96 lab=vss}
-T {output latch nand, narrow for read energy} 1740 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MNQNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 870 0 0 {name=l97 lab=hold_qna}
-C {devices/lab_pin.sym} 180 900 0 0 {name=l98 lab=hold_q}
-C {devices/lab_pin.sym} 220 930 0 0 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 220 900 0 0 {name=l100 lab=vss}
-T {output latch nand, narrow for read energy} 240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=MPQNA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 870 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 480 900 0 0 {name=l102 lab=reset_n}
-C {devices/lab_pin.sym} 520 930 0 0 {name=l103 lab=hold_qn}
-C {devices/lab_pin.sym} 520 900 0 0 {name=l104 lab=vdd}
-T {output latch nand, narrow for read energy} 540 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MPQNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 870 0 0 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l106 lab=hold_q}
-C {devices/lab_pin.sym} 820 930 0 0 {name=l107 lab=hold_qn}
-C {devices/lab_pin.sym} 820 900 0 0 {name=l108 lab=vdd}
-T {output latch nand, narrow for read energy} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=MNOUT l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 870 0 0 {name=l109 lab=q}
-C {devices/lab_pin.sym} 1080 900 0 0 {name=l110 lab=hold_qn}
-C {devices/lab_pin.sym} 1120 930 0 0 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1120 900 0 0 {name=l112 lab=vss}
-T {output buffer into a 10 fF load} 1140 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MPOUT l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 870 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 1380 900 0 0 {name=l114 lab=hold_qn}
-C {devices/lab_pin.sym} 1420 930 0 0 {name=l115 lab=q}
-C {devices/lab_pin.sym} 1420 900 0 0 {name=l116 lab=vdd}
-T {output buffer, twice the NMOS for equal edges} 1440 940 0 0 0.2 0.2 {}
+T {isolation, on until sae,
+passes the bitline level to
+the drain; small, it loads
+sae} -560 -235 0 0 0.2 0.2 {}
+T {isolation, mirror
+of MPISOL} 345 -225 0 0 0.2 0.2 {}
+T {input pair, 0.7 um2 for
+about 8 mV offset sigma, two
+fingers for the common
+centroid; its gate loads the
+bitline} -560 20 0 0 0.2 0.2 {}
+T {input pair, mirror
+of MNINL} 200 40 0 0 0.2 0.2 {}
+T {latch load, long to cut its
+share of the offset, narrow
+because its gate loads the
+bitline} -560 -130 0 0 0.2 0.2 {}
+T {latch load, mirror
+of MPLDL} 200 -140 0 0 0.2 0.2 {}
+T {tail, resolves the latch in
+about 200 ps at tt; narrow
+because sixteen of them load
+sae and read energy} 65 215 0 0 0.2 0.2 {}
+T {skewed detector,
+threshold below
+vdd/2 so the
+common-mode dip does
+not trip it} 645 75 0 0 0.2 0.2 {}
+T {skewed detector
+pull-up, minimum} 645 -125 0 0 0.2 0.2 {}
+T {reset gate, only while sae is
+high} 985 35 0 0 0.2 0.2 {}
+T {reset when the bl side fell,
+so the cell held 0} 985 135 0 0 0.2 0.2 {}
+T {reset gate
+pull-up, minimum
+on sae} 985 -225 0 0 0.2 0.2 {}
+T {reset gate pull-up} 1305 -225 0 0 0.2 0.2 {}
+T {detector, mirror of
+MNSENL} 1545 75 0 0 0.2 0.2 {}
+T {detector, mirror of
+MPSENL} 1545 -125 0 0 0.2 0.2 {}
+T {set gate, only while sae is
+high} 1885 35 0 0 0.2 0.2 {}
+T {set when the blb side fell, so
+the cell held 1} 1885 135 0 0 0.2 0.2 {}
+T {set gate pull-up,
+minimum on sae} 1885 -225 0 0 0.2 0.2 {}
+T {set gate pull-up} 2205 -225 0 0 0.2 0.2 {}
+T {output latch nand,
+narrow for read energy} 2445 200 0 0 0.2 0.2 {}
+T {output latch nand,
+narrow for read energy} 3005 200 0 0 0.2 0.2 {}
+T {output buffer into
+a 10 fF load} 3505 75 0 0 0.2 0.2 {}
+T {output buffer,
+twice the NMOS for
+equal edges} 3505 -125 0 0 0.2 0.2 {}
+N -600 -340 3580 -340 {}
+N -600 340 3580 340 {}
+N -280 -440 -280 -230 {}
+N 280 -440 280 -230 {}
+N -280 -200 -300 -200 {}
+N -300 -200 -300 -340 {}
+N 280 -200 300 -200 {}
+N 300 -200 300 -340 {}
+N -240 -200 -200 -200 {}
+N 240 -200 200 -200 {}
+N -280 -170 -280 -60 {}
+N -280 -60 -120 -60 {}
+N 280 -170 280 -60 {}
+N 280 -60 120 -60 {}
+N -120 -150 -120 -340 {}
+N 120 -150 120 -340 {}
+N -120 -120 -140 -120 {}
+N -140 -120 -140 -340 {}
+N 120 -120 140 -120 {}
+N 140 -120 140 -340 {}
+N -120 60 -140 60 {}
+N -140 60 -140 340 {}
+N 120 60 140 60 {}
+N 140 60 140 340 {}
+N -120 -90 -120 30 {}
+N 120 -90 120 30 {}
+N -80 -120 -80 60 {}
+N 80 -120 80 60 {}
+N -120 -40 80 -40 {}
+N 120 -20 -80 -20 {}
+N -120 90 -120 140 {}
+N -120 140 120 140 {}
+N 120 140 120 90 {}
+N 0 210 0 140 {}
+N 0 270 0 340 {}
+N 0 240 20 240 {}
+N 20 240 20 340 {}
+N -600 240 -40 240 {}
+N 580 -130 580 -340 {}
+N 580 -100 600 -100 {}
+N 600 -100 600 -340 {}
+N 580 130 580 340 {}
+N 580 100 600 100 {}
+N 600 100 600 340 {}
+N 540 -100 540 100 {}
+N 580 -70 580 70 {}
+N 540 0 500 0 {}
+N 580 0 760 0 {}
+N 760 0 760 160 {}
+N 760 160 880 160 {}
+N 700 0 700 40 {}
+N 920 -230 920 -340 {}
+N 920 -200 940 -200 {}
+N 940 -200 940 -340 {}
+N 920 -170 920 -120 {}
+N 1240 -230 1240 -340 {}
+N 1240 -200 1260 -200 {}
+N 1260 -200 1260 -340 {}
+N 1240 -170 1240 -120 {}
+N 920 -120 1240 -120 {}
+N 920 30 920 -120 {}
+N 920 90 920 130 {}
+N 920 190 920 340 {}
+N 920 60 940 60 {}
+N 920 160 940 160 {}
+N 940 60 940 340 {}
+N 840 -240 840 60 {}
+N 840 60 880 60 {}
+N 880 -200 840 -200 {}
+N 1200 -200 1180 -200 {}
+N 1240 -120 1300 -120 {}
+N 1480 -130 1480 -340 {}
+N 1480 -100 1500 -100 {}
+N 1500 -100 1500 -340 {}
+N 1480 130 1480 340 {}
+N 1480 100 1500 100 {}
+N 1500 100 1500 340 {}
+N 1440 -100 1440 100 {}
+N 1480 -70 1480 70 {}
+N 1440 0 1400 0 {}
+N 1480 0 1660 0 {}
+N 1660 0 1660 160 {}
+N 1660 160 1780 160 {}
+N 1600 0 1600 40 {}
+N 1820 -230 1820 -340 {}
+N 1820 -200 1840 -200 {}
+N 1840 -200 1840 -340 {}
+N 1820 -170 1820 -120 {}
+N 2140 -230 2140 -340 {}
+N 2140 -200 2160 -200 {}
+N 2160 -200 2160 -340 {}
+N 2140 -170 2140 -120 {}
+N 1820 -120 2140 -120 {}
+N 1820 30 1820 -120 {}
+N 1820 90 1820 130 {}
+N 1820 190 1820 340 {}
+N 1820 60 1840 60 {}
+N 1820 160 1840 160 {}
+N 1840 60 1840 340 {}
+N 1740 -240 1740 60 {}
+N 1740 60 1780 60 {}
+N 1780 -200 1740 -200 {}
+N 2100 -200 2080 -200 {}
+N 2140 -120 2300 -120 {}
+N 2380 -230 2380 -340 {}
+N 2380 -200 2400 -200 {}
+N 2400 -200 2400 -340 {}
+N 2380 -170 2380 -120 {}
+N 2700 -230 2700 -340 {}
+N 2700 -200 2720 -200 {}
+N 2720 -200 2720 -340 {}
+N 2700 -170 2700 -120 {}
+N 2380 -120 2700 -120 {}
+N 2380 30 2380 -120 {}
+N 2380 90 2380 130 {}
+N 2380 190 2380 340 {}
+N 2380 60 2400 60 {}
+N 2380 160 2400 160 {}
+N 2400 60 2400 340 {}
+N 2300 -240 2300 60 {}
+N 2300 60 2340 60 {}
+N 2340 -200 2300 -200 {}
+N 2340 160 2300 160 {}
+N 2660 -200 2640 -200 {}
+N 2700 -120 2780 -120 {}
+N 2780 -120 2780 160 {}
+N 2780 160 2900 160 {}
+N 2780 0 2740 0 {}
+N 2940 -230 2940 -340 {}
+N 2940 -200 2960 -200 {}
+N 2960 -200 2960 -340 {}
+N 2940 -170 2940 -120 {}
+N 3260 -230 3260 -340 {}
+N 3260 -200 3280 -200 {}
+N 3280 -200 3280 -340 {}
+N 3260 -170 3260 -120 {}
+N 2940 -120 3260 -120 {}
+N 2940 30 2940 -120 {}
+N 2940 90 2940 130 {}
+N 2940 190 2940 340 {}
+N 2940 60 2960 60 {}
+N 2940 160 2960 160 {}
+N 2960 60 2960 340 {}
+N 2860 -240 2860 60 {}
+N 2860 60 2900 60 {}
+N 2900 -200 2860 -200 {}
+N 3220 -200 3200 -200 {}
+N 3260 -120 3340 -120 {}
+N 3340 -120 3340 0 {}
+N 3340 0 3400 0 {}
+N 3340 60 3340 0 {}
+N 3440 -130 3440 -340 {}
+N 3440 -100 3460 -100 {}
+N 3460 -100 3460 -340 {}
+N 3440 130 3440 340 {}
+N 3440 100 3460 100 {}
+N 3460 100 3460 340 {}
+N 3400 -100 3400 100 {}
+N 3440 -70 3440 70 {}
+N 3440 0 3620 0 {}
+C {devices/iopin.sym} -280 -440 3 0 {name=p1 lab=bl}
+C {devices/iopin.sym} 280 -440 3 0 {name=p2 lab=blb}
+C {devices/ipin.sym} -600 240 0 0 {name=p3 lab=sae}
+C {devices/opin.sym} 3620 0 0 0 {name=p4 lab=q}
+C {devices/iopin.sym} -600 -340 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -600 340 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -200 0 1 {name=MPISOL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=MPISOR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 1 {name=MNINL l=0.25u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MNINR l=0.25u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -120 0 1 {name=MPLDL l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MPLDR l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 240 0 0 {name=MNTAIL l=0.13u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 0 {name=MNSENL l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MPSENL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 100 0 0 {name=MNSENR l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -100 0 0 {name=MPSENR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=MNSETA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=MNSETB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPSETA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -200 0 0 {name=MPSETB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=MNRSTA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=MNRSTB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPRSTA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -200 0 0 {name=MPRSTB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 60 0 0 {name=MNQA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 160 0 0 {name=MNQB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -200 0 0 {name=MPQA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 -200 0 0 {name=MPQB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 60 0 0 {name=MNQNA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 160 0 0 {name=MNQNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 -200 0 0 {name=MPQNA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -200 0 0 {name=MPQNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 100 0 0 {name=MNOUT l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 -100 0 0 {name=MPOUT l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -200 -200 2 0 {name=l1 lab=sae}
+C {devices/lab_pin.sym} 200 -200 0 0 {name=l2 lab=sae}
+C {devices/lab_pin.sym} -120 -40 0 0 {name=l3 lab=sa}
+C {devices/lab_pin.sym} 120 -20 2 0 {name=l4 lab=sab}
+C {devices/lab_pin.sym} 120 140 2 0 {name=l5 lab=tail}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l6 lab=sa}
+C {devices/lab_pin.sym} 700 40 0 0 {name=l7 lab=fall_l}
+C {devices/lab_pin.sym} 840 -240 0 0 {name=l8 lab=sae}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l9 lab=fall_l}
+C {devices/lab_pin.sym} 1300 -120 2 0 {name=l10 lab=reset_n}
+C {devices/lab_pin.sym} 1400 0 0 0 {name=l11 lab=sab}
+C {devices/lab_pin.sym} 1600 40 0 0 {name=l12 lab=fall_r}
+C {devices/lab_pin.sym} 1740 -240 0 0 {name=l13 lab=sae}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l14 lab=fall_r}
+C {devices/lab_pin.sym} 2300 -240 0 0 {name=l15 lab=set_n}
+C {devices/lab_pin.sym} 2300 160 0 0 {name=l16 lab=hold_qn}
+C {devices/lab_pin.sym} 2640 -200 0 0 {name=l17 lab=hold_qn}
+C {devices/lab_pin.sym} 2740 0 0 0 {name=l18 lab=hold_q}
+C {devices/lab_pin.sym} 2860 -240 0 0 {name=l19 lab=reset_n}
+C {devices/lab_pin.sym} 3200 -200 0 0 {name=l20 lab=hold_q}
+C {devices/lab_pin.sym} 3340 60 0 0 {name=l21 lab=hold_qn}

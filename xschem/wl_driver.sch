@@ -4,31 +4,41 @@ K {}
 V {}
 S {}
 E {}
+T {first inverter, fanout of
+about 4 into the last
+stage} 85 35 0 0 0.2 0.2 {}
+T {first inverter pull-up} 85 -85 0 0 0.2 0.2 {}
+T {wordline low, holds 32
+access gates off} 445 35 0 0 0.2 0.2 {}
+T {wordline high, 32 access
+gates and 11 fF of wire in
+about 0.1 ns} 445 -85 0 0 0.2 0.2 {}
+N -200 -170 620 -170 {}
+N -200 170 620 170 {}
+N 20 -90 20 -170 {}
+N 20 90 20 170 {}
+N 20 -60 40 -60 {}
+N 40 -60 40 -170 {}
+N 20 60 40 60 {}
+N 40 60 40 170 {}
+N 20 -30 20 30 {}
+N -20 -60 -20 60 {}
+N 380 -90 380 -170 {}
+N 380 90 380 170 {}
+N 380 -60 400 -60 {}
+N 400 -60 400 -170 {}
+N 380 60 400 60 {}
+N 400 60 400 170 {}
+N 380 -30 380 30 {}
+N 340 -60 340 60 {}
+N -200 0 -20 0 {}
+N 20 0 340 0 {}
+N 380 0 660 0 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=a}
-C {devices/opin.sym} -200 40 0 0 {name=p2 lab=wl}
-C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNPRE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=wl_n}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=a}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=vss}
-T {first inverter, fanout of about 4 into the last stage} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPPRE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6 lab=a}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l7 lab=wl_n}
-C {devices/lab_pin.sym} 520 100 0 0 {name=l8 lab=vdd}
-T {first inverter pull-up} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNDRV l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 0 {name=l9 lab=wl}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l10 lab=wl_n}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l12 lab=vss}
-T {wordline low, holds 32 access gates off} 840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 100 0 0 {name=MPDRV l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 70 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 lab=wl_n}
-C {devices/lab_pin.sym} 1120 130 0 0 {name=l15 lab=wl}
-C {devices/lab_pin.sym} 1120 100 0 0 {name=l16 lab=vdd}
-T {wordline high, 32 access gates and 11 fF of wire in about 0.1 ns} 1140 140 0 0 0.2 0.2 {}
+C {devices/opin.sym} 660 0 0 0 {name=p2 lab=wl}
+C {devices/iopin.sym} -200 -170 0 1 {name=p3 lab=vdd}
+C {devices/iopin.sym} -200 170 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNPRE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MPPRE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 60 0 0 {name=MNDRV l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -60 0 0 {name=MPDRV l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
