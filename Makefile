@@ -38,10 +38,9 @@ margin-scan: all
 	status=$$?; python3 -m measure.scan_record $(CORNER) build/margin_scan_$(CORNER).log > records/margin_scan_$(CORNER).rst; \
 	record=$$?; cat records/margin_scan_$(CORNER).rst; exit $$(( status | record ))
 
-# leaf schematics typed out from their device tables (the bitcell is drawn by hand)
-TABLES := $(wildcard xschem/tables/*.txt)
+# the tap multiplexer's eight lanes are generated, every other leaf is drawn in xschem
 schematics:
-	for table in $(TABLES); do python3 xschem/typeout.py $$table > xschem/$$(basename $$table .txt).sch || exit 1; done
+	python3 xschem/tap_mux.py xschem/tap_mux.sch
 
 # regenerate the typed-out benches after a change to their generators
 benches:
