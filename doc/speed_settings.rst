@@ -3,8 +3,9 @@ Simulator settings
 
 The macro benches run on trapezoidal integration. Where a figure is a delay
 of the sense-enable path, the bench keeps reltol at 1e-4, because at the
-default reltol the step control crosses each starved stage's ramp in one or
-two steps and the delays came out 1% to 7% late. The first-cut macro ran every bench on Gear integration
+default reltol the truncation-error control let the step cross the tap
+multiplexer's and the SAE driver's edges in one or two steps and the delays
+came out 1% to 8% late. The first-cut macro ran every bench on Gear integration
 at reltol 1e-4.
 
 .. list-table::
@@ -27,8 +28,8 @@ at reltol 1e-4.
      - 1e-4
      - 200 ps maximum step, KLU, sources set by ``alter``
    * - screen
-     - trapezoidal, ``xmu = 0.4``, trtol 12 (``set xtrtol=12``)
-     - 1e-3
+     - trapezoidal, ``xmu = 0.4``, trtol 25 (``set xtrtol=25``)
+     - 2e-3
      - 200 ps maximum step, ``noopiter``, KLU, controller output delay
        500 ps
    * - snm, write_trip, leakage
@@ -526,6 +527,15 @@ The sigma went from 5.533 to 5.571 mV at tt and from 5.645 to 5.676 mV at
 ss (0.7% and 0.5%). User CPU fell from 199 s to 111 s at tt and from 230 s
 to 138 s at ss.
 
+The screen now runs at trtol 25 and reltol 2e-3 (it was trtol 12 and the
+default reltol). It gave the same counts as every run before at tt and ss:
+codes_passed 3; errors 0, pass_valid 1, pass_code 3; fail_valid 0. Its
+Newton iterations were not counted over the whole run. Over the first
+150 ns at tt, trtol 25 took 4,895 iterations against 5,128 at trtol 12
+(trtol 50: 4,859), and in the second comparison reltol 2e-3 took 70,873
+against 74,378 over the whole run. Under a full machine each of the two
+runs took 25.0 to 25.4 minutes of user CPU.
+
 Settings that did not hold
 --------------------------
 
@@ -572,6 +582,30 @@ On the extracted column (second comparison):
 - The delay_line bench at the default reltol with trtol 1 and a 1 ns step
   put the first read after EN 33.7 ps (1.07%) and code 4 27.3 ps (1.03%)
   late at ss.
+
+- The screen with its controller clocked by a digital source (d_source,
+  the same edges as the analog clock) in place of the clock bridge, and a
+  1 ns maximum step, ran to its end at tt without a step failure but took
+  68,697 Newton iterations against 74,378, 7.6% fewer: the longer steps
+  needed 7 iterations a point against 4.4. At 400 ps it stopped with
+  'timestep too small' at 316.5 ns (tt), as the clock bridge did at
+  356.5 ns, with itl4 40 as with 10. That run printed no counts, and the
+  setting was not taken.
+- The read bench at 1e-4 only from 0.3 ns before each read's rising edge
+  to 4.6 ns after it, and 1e-3 elsewhere, kept access within 1.6 ps but put
+  the energy at 2.0696 pJ against 2.1231 pJ (-2.5%) at tt, code 5, for 3%
+  less user CPU. The precharge after each read must be resolved as tightly
+  as the read.
+- The delay_line bench at the default reltol put the tap multiplexer's
+  output 92 ps and SAE 111 ps late at code 3, tt: the step stayed at its
+  200 ps cap across the multiplexer's and the SAE driver's edges, because
+  the charge tolerance (reltol times chgtol, 1e-14 C) is far above the
+  charge of these fF nodes. chgtol 1e-16 at the default reltol brought
+  every code within 6.1 ps of reltol 1e-4, but took 18,310 iterations
+  against 14,539; with trtol 12 added it took 13,642 and put code 5 15 ps
+  late. Neither was taken.
+- cshunt 1e-16 left the read bench's iterations over its first six cycles
+  unchanged (3,605 against 3,591).
 
 Cost
 ----
