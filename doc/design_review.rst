@@ -214,9 +214,11 @@ names the test or run that covers it. A run named as pending is listed in
      - Fault patches written against the typed-out sheets stop applying
        once the sheets are redrawn.
      - medium
-     - The circuit-fault patch is written against the present sheet and
-       checked to apply in a clean copy; it is rewritten when the leaf
-       sheets are redrawn.
+     - The leaf sheets are drawn, and the circuit-fault patch is written
+       against the drawn ``delay_bias`` sheet. It applied with ``git apply
+       --check`` in a fresh clone and netlisted the resistor at 3.6 um; the
+       thirteen redrawn leaves netlisted device for device as before (netgen
+       and a comparison of names, models and sizes).
      - ``[[fault]]`` applied in signoff's copy
    * - 19
      - The model bench runs once a corner without mismatch, so it cannot
