@@ -41,6 +41,9 @@ cells.
         +--------------------------------------------------+
 ```
 
+The macro's pins, timing, power, margins, screen procedure and model are
+described in the datasheet, `doc/datasheet.rst`.
+
 ## Results
 
 The bitcell and the column slice are drawn, and every bench simulates their
@@ -151,7 +154,9 @@ open items):
 `make corners` runs every bench at every corner, `make crossings` runs each
 block's bench once at the crossings of the supply, temperature and passive
 ranges, `make column-layout` draws, checks and extracts the column slice and
-writes `doc/column_layout.png`, and `make benches` types out the generated
+writes `doc/column_layout.png`, `make margin-scan CORNER=ss` runs the
+controller's whole code walk from code 7 on transistors and writes
+`records/margin_scan_ss.rst`, and `make benches` types out the generated
 benches again after a change to their generators. The first read after EN
 rises needs EN 3 ns ahead of its clock edge; every other input, and EN for
 later reads, needs 1 ns.
@@ -165,8 +170,9 @@ later reads, needs 1 ns.
 | `spice/` | levels above the leaves, SPICE: `column.spice`, `decoder.spice`, `delay_line.spice`, `sram16x16.spice` |
 | `rtl/` | `bist.sv`, the march self-test controller |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints, timing at the slow and fast Liberty corners |
-| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges |
+| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges and `scan.toml` runs the margin scan |
 | `measure/` | measurement code: SNM, Gaussian statistics, sensing window |
 | `signoff/` | the locked limits (a copy, never edited), the configurations (the macro, the drawn bitcell, the drawn column) and the list of open items |
 | `tests/` | pytest tests of the measurement code, their inputs, and the planted faults |
-| `doc/` | design review, design notes, simulator settings, crossings, CPU time, energy attempts |
+| `doc/` | the datasheet and its curves, design review, design notes, simulator settings, crossings, CPU time, energy attempts, the controller's flow |
+| `records/` | results of the make targets that run outside CI |
