@@ -49,8 +49,9 @@ names the test or run that covers it. A run named as pending is listed in
      - Q of a read is compared at the next rising edge. Address, expected
        word and code travel one read behind, and the code steps only after
        the last compare of a pass.
-     - ``screen`` bench at every corner; the ``bist_bench`` cases with the
-       model are pending
+     - ``screen`` bench at every corner; ``bist_bench`` around the model,
+       and the planted logic fault that takes the compare at the access
+       edge, which fails six of its nine cases
    * - 4
      - With no valid bits a failure at code 5 leaves the reset value as the
        passing code, an all-pass walk leaves fail_addr 0, and a start below
@@ -59,7 +60,8 @@ names the test or run that covers it. A run named as pending is listed in
      - done, pass_valid and fail_valid outputs, codes_passed counted, an
        inclusive floor, no wrap, and an error bit for a start below the
        floor.
-     - ``bist_bench`` cases, pending until the model exists
+     - ``bist_bench`` cases ``row15_fails_at_4``, ``all_pass_to_floor``,
+       ``start_below_floor`` and ``floor_above_start``
    * - 5
      - Inputs launched at the falling edge reach the decoder and write
        driver before WLEN and WEN fall, so a row made of the new and old
@@ -123,8 +125,8 @@ names the test or run that covers it. A run named as pending is listed in
        address order reversed at each code. Both polarities are read at
        every code, and an aliased row is caught because its twin was
        rewritten first. The model is to carry two read currents per cell.
-     - ``screen`` bench; the stuck-address and one-sided weak cell cases
-       come with ``bist_bench`` and the model, pending
+     - ``screen`` bench; ``bist_bench`` cases ``stuck_address_bit`` and
+       ``weak_one_side``, on the model with two read currents a cell
    * - 11
      - Once the column is drawn, a read bench on the schematic column with
        its estimated loads removed gives a better access time than the
@@ -192,7 +194,9 @@ names the test or run that covers it. A run named as pending is listed in
        device drawn twice as wide was tried first and only moved the step
        to 250 ps, so it was not caught. The model's record with and
        without the patch comes with the model.
-     - ``[[fault]]`` on ``delay_step``; the model record is pending
+     - ``[[fault]]`` on ``delay_step``; with the fault the model bench at
+       tt gave a model access of 1.670 ns against 1.645 ns on transistors,
+       and 2.482 against 2.459 ns without it (``doc/model.rst``)
    * - 16
      - Once the bitcell is drawn, snm runs on its extraction, so the
        schematic ratio-swap fault no longer moves it.
@@ -224,4 +228,4 @@ names the test or run that covers it. A run named as pending is listed in
      - medium
      - The yield sweep takes its spreads from a few hundred mismatch
        samples of the block benches.
-     - the yield-sweep record, pending with the model
+     - ``make yield-sweep`` at tt, recorded in ``records/yield_sweep.rst``

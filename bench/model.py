@@ -1,0 +1,515 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+MODEL = ROOT / "model/sram16x16_model.sv"
+READ_BENCH = ROOT / "bench/model_read_tb.sv"
+
+PERIOD = 10.0
+EDGE = 0.05
+DEFAULT_CODE = 5
+
+# the first access of every transient is launched with EN, 4 ns ahead of its edge, because the
+# delay-line bias starts on EN and needs 3 ns at ss
+EN_RISE = 1.0
+
+# Timing slice: row 0 (holding 1) and row 1 (holding 0) are read in turn, so Q toggles at every read.
+# Its first two reads give SAE to Q for a rising and a falling Q; code 0 comes last so the run ends early.
+SLICE_CODES = [5, 6, 7, 4, 3, 2, 1, 0]
+
+# Macro read: a write of WORD to row 15, then a read of it. The row and the output latches start at
+# the complement, so the write turns every cell of the row and every bit of Q rises or falls.
+WORD = 0xA55A
+WRITE_ROW = 15
+MACRO_CYCLES = [(1, WRITE_ROW, WORD), (0, WRITE_ROW, 0)]
+
+# a transient operating point can leave a latch metastable, so it counts as a failed run
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|transient op started|timestep too small|simulation\(s\) aborted|"
+                        r"interrupted due to error|no such vector|unable to open|unknown subckt|could not find|failed!?\s*$",
+                        re.I | re.M)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|from|at|targ|trig|with)", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def power_up(row, column):
+    """The state that the macro deck states by .ic: a checkerboard, and the complement of WORD in row 15."""
+    if row == WRITE_ROW:
+        return (~WORD >> column) & 1
+    return (row + column) % 2
+
+
+def power_up_word(row):
+    return sum(power_up(row, column) << column for column in range(16))
+
+
+def pwl(levels, first_launch):
+    """Edges at the falling edge that opens each cycle, the first cycle's at first_launch."""
+    points = ["0 0"]
+    level = 0
+    for cycle, value in enumerate(levels):
+        if value != level:
+            time = first_launch if cycle == 0 else cycle * PERIOD
+            points += [f"{time:g}n {'{vdd}' if level else '0'}", f"{time + EDGE:g}n {'{vdd}' if value else '0'}"]
+            level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def cell_states(instance, value_of, rows=range(16)):
+    pairs = [f"v({instance}.q{row})={'{vdd}' if value_of(row) else '0'} v({instance}.qb{row})={'0' if value_of(row) else '{vdd}'}"
+             for row in rows]
+    return ".ic " + " ".join(pairs)
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+        self.cells = self.netlist.read_text()
+        # the extracted column is flat, so its sense amplifier's nets are xsense_*
+        self.flat = "xsense_hold_q" in self.cells
+        self.wire = self.column_wire()
+
+    def sense_node(self, name):
+        return f"xsense_{name}" if self.flat else f"xsense.{name}"
+
+    def column_wire(self):
+        """Capacitance of the extracted column on each of its nets (F); none on the schematic."""
+        body = re.search(r"(?ims)^\.subckt column\b.*?^\.ends", self.cells)
+        if not body:
+            raise BenchError(f"{self.netlist} holds no column")
+        caps = {}
+        for first, second, value in re.findall(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([-+\d.e]+)\s*$", body[0]):
+            for net in {first.lower(), second.lower()}:
+                caps[net] = caps.get(net, 0.0) + float(value)
+        return caps
+
+    def deck(self, title, body, includes=()):
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}", f".include {STDCELLS}"]
+        lines += [f".include {ROOT / 'spice' / name}" for name in includes]
+        return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+    def ngspice(self, name, text, wanted):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace")
+        if done.returncode != 0:
+            raise BenchError(f"ngspice stopped with exit code {done.returncode} on {name}.sp; see {log}")
+        if bad := ERROR_LINE.search(output):
+            raise BenchError(f"ngspice on {name}.sp: '{bad.group(0).strip()}'; see {log}")
+        values = {key.lower(): float(value) for key, value in FIGURE.findall(output)}
+        missing = [key for key in wanted if key not in values or not math.isfinite(values[key])]
+        if missing:
+            raise BenchError(f"{name}.sp gave no {', '.join(missing)}; see {log}")
+        return values
+
+    def column_currents(self):
+        """Read current of one cell holding 0 and then 1 with the bitlines held at vdd, and the charge that
+        a 50 mV step takes from each bitline with every wordline low."""
+        body = f"""
+.param held=0
+.csparam step=0.05
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+
+* bitlines held at vdd, each stepped down by 50 mV in turn
+vbl bl 0 pwl(0 {{vdd}} 0.5n {{vdd}} 1.5n {{vdd-0.05}} 2n {{vdd-0.05}} 2.5n {{vdd}})
+vblb blb 0 pwl(0 {{vdd}} 3n {{vdd}} 4n {{vdd-0.05}} 4.5n {{vdd-0.05}} 5n {{vdd}})
+
+* precharge and write driver off, sense enable low as before a read
+vpre pre_src 0 {{vdd}}
+xpre pre_n pre_src vdrv 0 sg13g2_buf_2
+vwen wen_src 0 0
+xwen wen wen_src vdrv 0 sg13g2_buf_2
+vd d_src 0 0
+xd d d_src vdrv 0 sg13g2_buf_2
+vsae sae_src 0 0
+xsae sae sae_src vdrv 0 sg13g2_buf_4
+
+* row 0 selected from 6 ns
+vwl wl_src 0 pwl(0 0 6n 0 6.05n {{vdd}})
+xwl wl0 wl_src vdrv 0 sg13g2_buf_2
+xcol bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen d sae q vdd 0 0 column
+cq q 0 10f
+
+.ic v(xcol.q0)={{held*vdd}} v(xcol.qb0)={{vdd-held*vdd}}
+{cell_states('xcol', lambda row: row % 2, range(1, 16))}
+.ic v(xcol.{self.sense_node('hold_q')})=0 v(xcol.{self.sense_node('hold_qn')})={{vdd}}
+.option reltol=1e-4
+.save i(vbl) i(vblb) v(xcol.q0) v(xcol.qb0)
+
+.control
+tran 10p 8n 0 50p
+meas tran bl_leak avg i(vbl) from=0.3n to=0.5n
+meas tran bl_charge integ i(vbl) from=0.5n to=2n
+meas tran blb_leak avg i(vblb) from=2.8n to=3n
+meas tran blb_charge integ i(vblb) from=3n to=4.5n
+meas tran read0 avg i(vbl) from=7.5n to=8n
+meas tran low0 find v(xcol.q0) at=8n
+let c_bl_ff = (bl_charge - bl_leak * 1.5n) / step * 1e15
+let c_blb_ff = (blb_charge - blb_leak * 1.5n) / step * 1e15
+let i_read0_ua = -read0 * 1e6
+echo "c_bl_ff = $&c_bl_ff"
+echo "c_blb_ff = $&c_blb_ff"
+echo "i_read0_ua = $&i_read0_ua"
+echo "held0_low_v = $&low0"
+destroy all
+
+alterparam held = 1
+reset
+tran 10p 8n 0 50p
+meas tran read1 avg i(vblb) from=7.5n to=8n
+meas tran low1 find v(xcol.qb0) at=8n
+let i_read1_ua = -read1 * 1e6
+echo "i_read1_ua = $&i_read1_ua"
+echo "held1_low_v = $&low1"
+.endc
+"""
+        return self.ngspice("column_currents", self.deck("column: read current of one cell, bitline charge", body),
+                            ["c_bl_ff", "c_blb_ff", "i_read0_ua", "i_read1_ua", "held0_low_v", "held1_low_v"])
+
+    def sense_offset(self):
+        """Offset of the sense amplifier on a populated bitline, by bisection on the held bitline differential."""
+        body = f"""
+.param dv=0
+.csparam vh={{vdd/2}}
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+
+* the lower bitline sits dv below vdd, through 2 kohm
+vbl bl_src 0 {{vdd - (abs(dv) - dv) / 2}}
+vblb blb_src 0 {{vdd - (abs(dv) + dv) / 2}}
+rbl bl_src bl 2k
+rblb blb_src blb 2k
+
+* precharge and write driver off, sense enable at 1 ns
+vpre pre_src 0 {{vdd}}
+xpre pre_n pre_src vdrv 0 sg13g2_buf_2
+vwen wen_src 0 0
+xwen wen wen_src vdrv 0 sg13g2_buf_2
+vd d_src 0 0
+xd d d_src vdrv 0 sg13g2_buf_2
+vsae sae_src 0 pwl(0 0 1n 0 1.05n {{vdd}})
+xsae sae sae_src vdrv 0 sg13g2_buf_4
+
+xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen d sae q vdd 0 0 column
+cq q 0 10f
+{cell_states('xcol', lambda row: row % 2 == 0)}
+.ic v(xcol.{self.sense_node('hold_q')})=0 v(xcol.{self.sense_node('hold_qn')})={{vdd}}
+.option reltol=1e-4
+.save v(q)
+
+.control
+let low = -0.06
+let high = 0.06
+let low_seen = 0
+let high_seen = 0
+let trial = 0
+while trial < 8
+  let middle = (low + high) / 2
+  alterparam dv = $&middle
+  reset
+  tran 10p 3.4n 0 50p
+  meas tran qout find v(q) at=3.3n
+  if qout > vh
+    let high = middle
+    let high_seen = 1
+  else
+    let low = middle
+    let low_seen = 1
+  end
+  destroy all
+  let trial = trial + 1
+end
+
+* no figure unless the search saw the latch go both ways
+if low_seen * high_seen > 0
+  let offset = (low + high) / 2 * 1000
+  echo "offset_mv = $&offset"
+end
+.endc
+"""
+        return self.ngspice("sense_offset", self.deck("column: sense-amplifier offset, no mismatch", body), ["offset_mv"])
+
+    def slice_timing(self):
+        """CLK to wordline, CLK to SAE at every code and SAE to Q, on one column read through the periphery,
+        with the SAE load of sixteen columns."""
+        reads = len(SLICE_CODES)
+        stop = PERIOD * (reads - 1) + PERIOD / 2 + 3
+        inputs = {"en": [1] * reads, "we": [0] * reads, "a0": [read % 2 for read in range(reads)]}
+        inputs |= {f"code{bit}": [code >> bit & 1 for code in SLICE_CODES] for bit in range(3)}
+        sources = "\n".join(f"v{name} {name}_src 0 {pwl(levels, EN_RISE)}\nx{name}buf {name}_pin {name}_src vdrv 0 sg13g2_buf_2"
+                            for name, levels in inputs.items())
+        latches = "\n".join(f"xlat{name} {name}_pin lat_open {name} vdd 0 input_latch" for name in inputs)
+        others = 15
+        loads = "\n".join(f"xsa{index} sbl sblb sae sq{index} vdd 0 sense_amp" for index in range(others))
+        wire = {net: others * self.wire.get(net, 0.0) + 1e-18 for net in ("sae", "pre_n", "wen", "wl0", "wl1")}
+
+        measures = []
+        for read, code in enumerate(SLICE_CODES):
+            edge = PERIOD / 2 + read * PERIOD
+            measures += [
+                f"meas tran t_clk{read} when v(clk)=vh rise=1 from={edge - 1:g}n to={edge + 1:g}n",
+                f"meas tran t_sae{read} when v(sae)=vh rise=1 from={edge:g}n to={min(edge + PERIOD / 2, stop):g}n",
+                f"meas tran t_wl{read} when v(wl{read % 2})=vh rise=1 from={edge:g}n to={min(edge + PERIOD / 2, stop):g}n",
+                f"let delay{read}_ps = (t_sae{read} - t_clk{read}) * 1e12",
+                f"let wordline{read}_ps = (t_wl{read} - t_clk{read}) * 1e12",
+                f'echo "read{read}_code{code}_sae_ps = $&delay{read}_ps"',
+                f'echo "read{read}_wl_ps = $&wordline{read}_ps"',
+            ]
+            if read < 2:
+                measures += [
+                    f"meas tran t_q{read} when v(q)=vh cross=1 from={edge:g}n to={edge + PERIOD:g}n",
+                    f"let output{read}_ps = (t_q{read} - t_sae{read}) * 1e12",
+                    f'echo "read{read}_out_ps = $&output{read}_ps"',
+                ]
+        body = f"""
+.csparam vh={{vdd/2}}
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+
+* clock, 10 ns at 50% duty, low first
+vclk clk_src 0 pulse(0 {{vdd}} 5n 50p 50p 4.95n 10n)
+xclkbuf clk clk_src vdrv 0 sg13g2_buf_4
+
+* inputs launched at the falling edge, through kit buffers and the macro's input latches;
+* a1 to a3 and D stay low, so their latches are left out and counted in the gate load below
+{sources}
+{latches}
+xopenn 0 lat_open 0 0 sg13_lv_nmos w=6.65u l=0.13u ng=19 m=1
+xopenp vdd lat_open vdd vdd sg13_lv_pmos w=8.55u l=0.13u ng=19 m=1
+clat lat_open 0 12f
+
+.nodeset v(lat_open)={{vdd}} v(wlen)=0 v(en)=0 v(we)=0 v(code0)={{vdd}} v(code1)=0 v(code2)={{vdd}}
+
+xtiming clk en we tap pre_n wlen wen rstart sae lat_open vdd 0 timing_control
+xdelay en rstart code0 code1 code2 tap vdd 0 delay_line
+xdecoder a0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
+cwlen wlen 0 15f
+
+* the column that is read, rows 0, 2, 4 ... holding 1
+xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen 0 sae q vdd 0 0 column
+cq q 0 10f
+{cell_states('xcol', lambda row: row % 2 == 0)}
+.ic v(xcol.{self.sense_node('hold_q')})=0 v(xcol.{self.sense_node('hold_qn')})={{vdd}}
+
+* the fifteen other columns: their sense amplifiers on a held bitline, the access gates on the two
+* wordlines in use, the precharge and write-enable gates, and their wiring from the extraction
+rsbl vdd sbl 1k
+rsblb vdd sblb 1k
+rsblbdown sblb 0 20k
+{loads}
+xwl0load 0 wl0 0 0 sg13_lv_nmos w=6u l=0.13u ng=30 m=1
+xwl1load 0 wl1 0 0 sg13_lv_nmos w=6u l=0.13u ng=30 m=1
+xpreload vdd pre_n vdd vdd sg13_lv_pmos w=18u l=0.13u ng=45 m=1
+xwenload 0 wen 0 0 sg13_lv_nmos w=30u l=0.13u ng=30 m=1
+csaewire sae 0 {wire['sae']:.4g}
+cprewire pre_n 0 {wire['pre_n']:.4g}
+cwenwire wen 0 {wire['wen']:.4g}
+cwl0wire wl0 0 {wire['wl0']:.4g}
+cwl1wire wl1 0 {wire['wl1']:.4g}
+
+.save v(clk) v(sae) v(wl0) v(wl1) v(q)
+.option reltol=1e-4
+
+.control
+tran 20p {stop:g}n 0 1n
+{chr(10).join(measures)}
+.endc
+"""
+        wanted = [f"read{read}_code{code}_sae_ps" for read, code in enumerate(SLICE_CODES)]
+        wanted += [f"read{read}_wl_ps" for read in range(reads)] + ["read0_out_ps", "read1_out_ps"]
+        return self.ngspice("slice_timing", self.deck("one column read through the periphery, every code", body,
+                                                       ["decoder.spice", "delay_line.spice"]), wanted)
+
+    def macro_read(self):
+        """CLK to Q of the whole macro on transistors: a write, then a read that moves every bit of Q."""
+        cycles = len(MACRO_CYCLES)
+        stop = PERIOD * cycles
+        signals = {"en": [1] * cycles, "we": [write for write, _, _ in MACRO_CYCLES]}
+        signals |= {f"a{bit}": [row >> bit & 1 for _, row, _ in MACRO_CYCLES] for bit in range(4)}
+        signals |= {f"d{bit}": [data >> bit & 1 for _, _, data in MACRO_CYCLES] for bit in range(16)}
+        signals |= {f"code{bit}": [DEFAULT_CODE >> bit & 1] * cycles for bit in range(3)}
+        sources = "\n".join(f"v{name} {name}_src 0 {pwl(levels, EN_RISE)}\nx{name}drv {name} {name}_src vdrv 0 sg13g2_buf_2"
+                            for name, levels in signals.items())
+        pins = "clk en we a0 a1 a2 a3 " + " ".join(f"d{bit}" for bit in range(16)) + " code0 code1 code2 "
+        pins += " ".join(f"q{bit}" for bit in range(16))
+        states = []
+        for column in range(16):
+            states.append(cell_states(f"xmacro.xcore.xcol{column}", lambda row: power_up(row, column)))
+            high = (~WORD >> column) & 1
+            states.append(f".ic v(xmacro.xcore.xcol{column}.{self.sense_node('hold_q')})={'{vdd}' if high else '0'} "
+                          f"v(xmacro.xcore.xcol{column}.{self.sense_node('hold_qn')})={'0' if high else '{vdd}'}")
+
+        measures = ["let worst = 0", "let errors = 0"]
+        memory = {row: power_up_word(row) for row in range(16)}
+        previous = ~WORD & 0xFFFF
+        for cycle, (write, row, data) in enumerate(MACRO_CYCLES):
+            edge = PERIOD / 2 + cycle * PERIOD
+            if write:
+                memory[row] = data
+                continue
+            expected = memory[row]
+            measures += [
+                f"meas tran t_clk{cycle} when v(clk)=vh rise=1 from={edge - 1:g}n to={edge + 1:g}n",
+                f"meas tran t_sae{cycle} when v(xmacro.xcore.sae)=vh rise=1 from={edge:g}n to={edge + PERIOD / 2:g}n",
+                f"let sae{cycle}_ps = (t_sae{cycle} - t_clk{cycle}) * 1e12",
+                f'echo "transistor_read{cycle}_sae_ps = $&sae{cycle}_ps"',
+            ]
+            for bit in range(16):
+                if (previous ^ expected) >> bit & 1:
+                    measures += [
+                        f"meas tran t_q{cycle}_{bit} when v(q{bit})=vh cross=1 from={edge:g}n to={min(edge + PERIOD, stop):g}n",
+                        f"if t_q{cycle}_{bit} - t_clk{cycle} > worst",
+                        f"  let worst = t_q{cycle}_{bit} - t_clk{cycle}",
+                        "end",
+                    ]
+                measures += [
+                    f"meas tran q_end{cycle}_{bit} find v(q{bit}) at={min(edge + PERIOD, stop) - 0.1:g}n",
+                    f"let errors = errors + ((q_end{cycle}_{bit} gt vh) ne {expected >> bit & 1})",
+                ]
+            previous = expected
+        measures += ["let access_ps = worst * 1e12", 'echo "transistor_access_ps = $&access_ps"',
+                     'echo "transistor_errors = $&errors"']
+        body = f"""
+.csparam vh={{vdd/2}}
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+
+* clock, 10 ns at 50% duty, low first
+vclk clk_src 0 pulse(0 {{vdd}} 5n 50p 50p 4.95n 10n)
+xclkdrv clk clk_src vdrv 0 sg13g2_buf_4
+
+* inputs through kit buffers
+{sources}
+
+xmacro {pins} vdd 0 sram16x16
+{chr(10).join(f"cq{bit} q{bit} 0 10f" for bit in range(16))}
+
+* power-up state of every cell and output latch, so none starts metastable
+{chr(10).join(states)}
+
+.save v(clk) v(xmacro.xcore.sae) {" ".join(f"v(q{bit})" for bit in range(16))}
+* gmin stepping straight away, because direct Newton does not settle the macro's latches
+.option noopiter reltol=1e-4
+
+.control
+tran 20p {stop:g}n 0 1n
+{chr(10).join(measures)}
+.endc
+"""
+        return self.ngspice("macro_read", self.deck("whole macro: a write and a read at the default code", body,
+                                                    ["decoder.spice", "delay_line.spice", "sram16x16.spice"]),
+                            ["transistor_access_ps", "transistor_errors", f"transistor_read{cycles - 1}_sae_ps"])
+
+    def model_read(self, parameters):
+        """The model in Icarus with the measured parameters, on the macro read's sequence."""
+        params = self.folder / "model.params"
+        sequence = self.folder / "model.sequence"
+        lines = [f"t_wl_ns {parameters['t_wl_ns']:.6g}",
+                 "t_sae_ns " + " ".join(f"{delay:.6g}" for delay in parameters["t_sae_ns"]),
+                 f"t_out_ns {parameters['t_out_ns']:.6g}",
+                 f"c_bl_ff {parameters['c_bl_ff']:.6g}",
+                 f"i_read_ua {parameters['i_read_ua'][0]:.6g} {parameters['i_read_ua'][1]:.6g}",
+                 f"offset_mv {parameters['offset_mv']:.6g}"]
+        lines += [f"word {row} {power_up_word(row):04x}" for row in range(16)]
+        params.write_text("\n".join(lines) + "\n")
+        memory = {row: power_up_word(row) for row in range(16)}
+        accesses = []
+        for write, row, data in MACRO_CYCLES:
+            if write:
+                memory[row] = data
+            accesses.append(f"{write} {row:x} {data:04x} {memory[row]:04x}")
+        sequence.write_text("\n".join(accesses) + "\n")
+
+        compiled = self.folder / "model.vvp"
+        log = self.folder / "model.log"
+        with open(log, "w") as out:
+            for command in (["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "model_read_tb", "-o", str(compiled),
+                             str(MODEL), str(READ_BENCH)],
+                            ["vvp", "-n", str(compiled), f"+params={params}", f"+sequence={sequence}",
+                             f"+code={DEFAULT_CODE}", f"+en_rise={EN_RISE}"]):
+                out.write("$ " + " ".join(command) + "\n")
+                out.flush()
+                done = subprocess.run(command, cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+                if done.returncode != 0:
+                    raise BenchError(f"{command[0]} stopped with exit code {done.returncode}; see {log}")
+        output = log.read_text(errors="replace")
+        values = {key.lower(): float(value) for key, value in FIGURE.findall(output)}
+        if "model_access_ns" not in values or "model_errors" not in values:
+            raise BenchError(f"the model gave no access time; see {log}")
+        return values
+
+
+def main():
+    bench = Bench()
+    column = bench.column_currents()
+    offset = bench.sense_offset()
+    timing = bench.slice_timing()
+    macro = bench.macro_read()
+
+    # a cell that flipped under its own read would make its current meaningless
+    for side in ("held0_low_v", "held1_low_v"):
+        if not 0 <= column[side] < 0.5 * bench.vdd:
+            raise BenchError(f"the cell read for its current did not hold its value ({side} = {column[side]:.3f} V)")
+    if macro["transistor_errors"] != 0:
+        raise BenchError(f"the transistor macro read {macro['transistor_errors']:.0f} bits wrong")
+
+    delays = [0.0] * 8
+    for read, code in enumerate(SLICE_CODES):
+        delays[code] = timing[f"read{read}_code{code}_sae_ps"] * 1e-3
+    wordline = [timing[f"read{read}_wl_ps"] for read in range(len(SLICE_CODES))]
+    parameters = {
+        "t_wl_ns": sum(wordline) / len(wordline) * 1e-3,
+        "t_sae_ns": delays,
+        "t_out_ns": max(timing["read0_out_ps"], timing["read1_out_ps"]) * 1e-3,
+        "c_bl_ff": (column["c_bl_ff"] + column["c_blb_ff"]) / 2,
+        "i_read_ua": (column["i_read0_ua"], column["i_read1_ua"]),
+        "offset_mv": offset["offset_mv"],
+    }
+    model = bench.model_read(parameters)
+    if model["model_errors"] != 0:
+        raise BenchError(f"the model read {model['model_errors']:.0f} words wrong on the transistor sequence")
+
+    transistor_ns = macro["transistor_access_ps"] * 1e-3
+    error = 100 * abs(model["model_access_ns"] - transistor_ns) / transistor_ns
+    print(f"model_access_ns = {model['model_access_ns']:.4f}")
+    print(f"transistor_access_ns = {transistor_ns:.4f}")
+    print(f"transistor_sae_ns = {macro[f'transistor_read{len(MACRO_CYCLES) - 1}_sae_ps'] * 1e-3:.4f}")
+    print(f"i_read0_ua = {column['i_read0_ua']:.4g}")
+    print(f"i_read1_ua = {column['i_read1_ua']:.4g}")
+    print(f"offset_mv = {offset['offset_mv']:.4g}")
+    print(f"c_bl_ff = {parameters['c_bl_ff']:.4g}")
+    print(f"t_wl_ns = {parameters['t_wl_ns']:.4f}")
+    print(f"t_out_ns = {parameters['t_out_ns']:.4f}")
+    print(f"t_out_rise_ns = {timing['read0_out_ps'] * 1e-3:.4f}")
+    print(f"t_out_fall_ns = {timing['read1_out_ps'] * 1e-3:.4f}")
+    for code, delay in enumerate(delays):
+        print(f"delay_c{code}_ns = {delay:.4f}")
+    print(f"error_pct = {error:.3f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -151,7 +151,11 @@ open items):
 block's bench once at the crossings of the supply, temperature and passive
 ranges, `make column-layout` draws, checks and extracts the column slice and
 writes `doc/column_layout.png`, and `make benches` types out the generated
-benches again after a change to their generators. The first read after EN
+benches again after a change to their generators. `make model-check` runs
+the model against the transistors at every corner and the controller's
+bench around the model, and `make yield-sweep` walks the model's codes over
+many macros with mismatch spreads from the block benches
+(`records/yield_sweep.rst`). The first read after EN
 rises needs EN 3 ns ahead of its clock edge; every other input, and EN for
 later reads, needs 1 ns.
 
@@ -163,8 +167,10 @@ later reads, needs 1 ns.
 | `layout/` | Magic Tcl that draws the bitcell and the column slice from the kit's device generators, and `rules.py`, the project's own LU.b and wide-metal spacing check |
 | `spice/` | levels above the leaves, SPICE: `column.spice`, `decoder.spice`, `delay_line.spice`, `sram16x16.spice` |
 | `rtl/` | `bist.sv`, the march self-test controller |
-| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges |
+| `model/` | `sram16x16_model.sv`, the timed real-number model of the macro (`doc/model.rst`) |
+| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges; the model bench and the controller's bench are scripts with their SystemVerilog testbenches, and `yield.toml` draws the mismatch samples of the yield sweep |
 | `measure/` | measurement code: SNM, Gaussian statistics, sensing window |
 | `signoff/` | the locked limits (a copy, never edited), the configurations (the macro, the drawn bitcell, the drawn column) and the list of open items |
 | `tests/` | pytest tests of the measurement code, their inputs, and the planted faults |
 | `doc/` | design review, design notes, simulator settings, crossings, CPU time, energy attempts |
+| `records/` | records of sweeps too long for CI, each written by its make target |
