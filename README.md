@@ -157,7 +157,11 @@ ranges, `make column-layout` draws, checks and extracts the column slice and
 writes `doc/column_layout.png`, `make margin-scan CORNER=ss` runs the
 controller's whole code walk from code 7 on transistors and writes
 `records/margin_scan_ss.rst`, and `make benches` types out the generated
-benches again after a change to their generators. The first read after EN
+benches again after a change to their generators. `make model-check` runs
+the model against the transistors at every corner and the controller's
+bench around the model, and `make yield-sweep` walks the model's codes over
+many macros with mismatch spreads from the block benches
+(`records/yield_sweep.rst`). The first read after EN
 rises needs EN 3 ns ahead of its clock edge; every other input, and EN for
 later reads, needs 1 ns.
 
@@ -170,9 +174,10 @@ later reads, needs 1 ns.
 | `spice/` | levels above the leaves, SPICE: `column.spice`, `decoder.spice`, `delay_line.spice`, `sram16x16.spice` |
 | `rtl/` | `bist.sv`, the march self-test controller |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints, timing at the slow and fast Liberty corners |
-| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges and `scan.toml` runs the margin scan |
+| `model/` | `sram16x16_model.sv`, the timed real-number model of the macro (`doc/model.rst`) |
+| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges and `scan.toml` runs the margin scan; the model bench and the controller's bench are scripts with their SystemVerilog testbenches, and `yield.toml` draws the mismatch samples of the yield sweep |
 | `measure/` | measurement code: SNM, Gaussian statistics, sensing window |
 | `signoff/` | the locked limits (a copy, never edited), the configurations (the macro, the drawn bitcell, the drawn column) and the list of open items |
 | `tests/` | pytest tests of the measurement code, their inputs, and the planted faults |
-| `doc/` | the datasheet and its curves, design review, design notes, simulator settings, crossings, CPU time, energy attempts, the controller's flow |
-| `records/` | results of the make targets that run outside CI |
+| `doc/` | the datasheet and its curves, the model, design review, design notes, simulator settings, crossings, CPU time, energy attempts, the controller's flow |
+| `records/` | records of the make targets that run outside CI, each written by its target |
