@@ -110,15 +110,15 @@ aresult [done_d pass_valid_d pass_code2_d pass_code1_d pass_code0_d passed3_d pa
 * 16 writes and three elements of 48 operations end with done at 1685 ns
 * direct Newton never settles the macro's latches, so go straight to gmin stepping; xmu
 * damps the ringing that trapezoidal integration leaves on the wordlines and gate nodes
-.option noopiter xmu=0.4 reltol=2e-3
+.option noopiter xmu=0.4
 .tran 50p 1700n 0 200p
 
 .control
 * XSPICE drops trtol to 1 for the whole circuit when A devices are present, which costs about
 * 40% more time points on the transistors. The screen is judged by its counts, which came out the
-* same at trtol 25 and reltol 2e-3 as at trtol 7 and under Gear at tt and ss (doc/speed_settings.rst);
-* the read bench keeps its own tighter setting for the timing figures.
-set xtrtol=25
+* same at trtol 12 as at 7 and under Gear at tt and ss, for 9% fewer iterations at tt
+* (doc/speed_settings.rst); the read bench keeps its own tighter setting for the timing figures.
+set xtrtol=12
 run
 let last = length(time) - 1
 if v(done)[last] lt vh

@@ -315,3 +315,17 @@ does not take back a time step that the analog solver rejects, and a longer
 maximum step makes the rejected steps longer. The screen keeps its 200 ps
 step and took its saving from trtol 12 instead (``doc/speed_settings.rst``,
 second comparison).
+
+Screen qualified at two corners stopped at two others
+-----------------------------------------------------
+
+The screen at trtol 25 and reltol 2e-3 gave the right counts at tt and ss,
+the two corners that the settings comparison runs, but in the clean-clone
+CI run of that commit it stopped with 'timestep too small' and no node
+named at ff (1555.8 ns) and sf (195.5 ns), 2.5e-22 s steps as in the runs
+with a longer maximum step. The failure is a breakpoint set a hair after
+the last time point, which the co-simulated controller's truncation can
+leave, and nothing in a two-corner comparison shows whether a corner will
+meet it. The screen went back to trtol 12 and the default reltol, which ran
+to the end at all five corners in two clean-clone CI runs. A looser screen
+setting needs all five corners run to the end before it is taken.

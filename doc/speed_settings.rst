@@ -28,8 +28,8 @@ at reltol 1e-4.
      - 1e-4
      - 200 ps maximum step, KLU, sources set by ``alter``
    * - screen
-     - trapezoidal, ``xmu = 0.4``, trtol 25 (``set xtrtol=25``)
-     - 2e-3
+     - trapezoidal, ``xmu = 0.4``, trtol 12 (``set xtrtol=12``)
+     - 1e-3
      - 200 ps maximum step, ``noopiter``, KLU, controller output delay
        500 ps
    * - snm, write_trip, leakage
@@ -527,15 +527,6 @@ The sigma went from 5.533 to 5.571 mV at tt and from 5.645 to 5.676 mV at
 ss (0.7% and 0.5%). User CPU fell from 199 s to 111 s at tt and from 230 s
 to 138 s at ss.
 
-The screen now runs at trtol 25 and reltol 2e-3 (it was trtol 12 and the
-default reltol). It gave the same counts as every run before at tt and ss:
-codes_passed 3; errors 0, pass_valid 1, pass_code 3; fail_valid 0. Its
-Newton iterations were not counted over the whole run. Over the first
-150 ns at tt, trtol 25 took 4,895 iterations against 5,128 at trtol 12
-(trtol 50: 4,859), and in the second comparison reltol 2e-3 took 70,873
-against 74,378 over the whole run. Under a full machine each of the two
-runs took 25.0 to 25.4 minutes of user CPU.
-
 Settings that did not hold
 --------------------------
 
@@ -606,6 +597,14 @@ On the extracted column (second comparison):
   late. Neither was taken.
 - cshunt 1e-16 left the read bench's iterations over its first six cycles
   unchanged (3,605 against 3,591).
+
+- The screen at trtol 25 and reltol 2e-3 gave the same counts as every
+  run before at tt and ss (``signoff sim``, one run each), and took 4,895
+  iterations against 5,128 at trtol 12 over the first 150 ns at tt. In the
+  clean-clone CI run of the commit that took it, it stopped with
+  'timestep too small' and no node named at 1555.8 ns at ff and at
+  195.5 ns at sf, so the screen went back to trtol 12 and the default
+  reltol, which had run to the end at all five corners in two CI runs.
 
 Cost
 ----
