@@ -301,11 +301,36 @@ clat lat_open 0 12f
 
 xtiming clk en we tap pre_n wlen wen rstart sae lat_open vdd 0 timing_control
 xdelay en rstart code0 code1 code2 tap vdd 0 delay_line
-xdecoder a0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
 cwlen wlen 0 15f
 
+* The decoder's path to rows 0 and 1 with A1 to A3 low, as spice/decoder.spice wires it: every
+* predecoder, the NOR and wordline driver of rows 0 and 1, and the NOR inputs of the other rows on the
+* three predecoded lines that switch. The other wordlines stay low.
+xbuf0 a0 a0_t a0_c vdd 0 addr_buf
+xpa0 a0_c vdd wlen pa_n0 vdd 0 predecode_nand3
+xpa1 a0_t vdd wlen pa_n1 vdd 0 predecode_nand3
+xpa2 a0_c 0 wlen pa_n2 vdd 0 predecode_nand3
+xpa3 a0_t 0 wlen pa_n3 vdd 0 predecode_nand3
+xpb0 vdd vdd wlen pb_n0 vdd 0 predecode_nand3
+xpb1 0 vdd wlen pb_n1 vdd 0 predecode_nand3
+xpb2 vdd 0 wlen pb_n2 vdd 0 predecode_nand3
+xpb3 0 0 wlen pb_n3 vdd 0 predecode_nand3
+xrow0 pa_n0 pb_n0 sel0 vdd 0 row_nor2
+xrow1 pa_n1 pb_n0 sel1 vdd 0 row_nor2
+xdrv0 sel0 wl0 vdd 0 wl_driver
+xdrv1 sel1 wl1 vdd 0 wl_driver
+xpa0n 0 pa_n0 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=3 m=1
+xpa0p vdd pa_n0 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=3 m=1
+xpa1n 0 pa_n1 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=3 m=1
+xpa1p vdd pa_n1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=3 m=1
+xpb0n 0 pb_n0 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=2 m=1
+xpb0p vdd pb_n0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2 m=1
+cpa0 pa_n0 0 6f
+cpa1 pa_n1 0 6f
+cpb0 pb_n0 0 6f
+
 * the column that is read, rows 0, 2, 4 ... holding 1
-xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen 0 sae q vdd 0 0 column
+xcol bl blb wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen 0 sae q vdd 0 0 column
 cq q 0 10f
 {cell_states('xcol', lambda row: row % 2 == 0)}
 .ic v(xcol.{self.sense_node('hold_q')})=0 v(xcol.{self.sense_node('hold_qn')})={{vdd}}
@@ -337,7 +362,7 @@ tran 20p {stop:g}n 0 1n
         wanted = [f"read{read}_code{code}_sae_ps" for read, code in enumerate(SLICE_CODES)]
         wanted += [f"read{read}_wl_ps" for read in range(reads)] + ["read0_out_ps", "read1_out_ps"]
         return self.ngspice("slice_timing", self.deck("one column read through the periphery, every code", body,
-                                                       ["decoder.spice", "delay_line.spice"]), wanted)
+                                                       ["delay_line.spice"]), wanted)
 
     def macro_read(self):
         """CLK to Q of the whole macro on transistors: a write, then a read that moves every bit of Q."""

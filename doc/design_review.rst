@@ -195,7 +195,7 @@ names the test or run that covers it. A run named as pending is listed in
        to 250 ps, so it was not caught. The model's record with and
        without the patch comes with the model.
      - ``[[fault]]`` on ``delay_step``; with the fault the model bench at
-       tt gave a model access of 1.670 ns against 1.645 ns on transistors,
+       tt gave a model access of 1.672 ns against 1.645 ns on transistors,
        and 2.482 against 2.459 ns without it (``doc/model.rst``)
    * - 16
      - Once the bitcell is drawn, snm runs on its extraction, so the

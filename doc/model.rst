@@ -142,12 +142,14 @@ schematic. Its five simulations are:
        +/-60 mV, as ``bench/sa_offset.sp`` does it.
    * - ``slice_timing``
      - One column read through the input latches, timing control, delay
-       line and row decoder, clock and inputs through kit buffers. The
-       other fifteen columns are their sense amplifiers (on a held
-       bitline), the gates of their access devices on the two wordlines in
-       use, their precharge and write-enable gates, and their extracted
-       wiring. Rows 0 and 1 are read in turn at codes 5, 6, 7, 4, 3, 2, 1
-       and 0.
+       line and the decoder's path to rows 0 and 1 (every predecoder, the
+       NOR and wordline driver of both rows, and the other rows' NOR
+       inputs on the lines that switch), clock and inputs through kit
+       buffers. The other fifteen columns are their sense amplifiers (on a
+       held bitline), the gates of their access devices on the two
+       wordlines in use, their precharge and write-enable gates, and their
+       extracted wiring. Rows 0 and 1 are read in turn at codes 5, 6, 7,
+       4, 3, 2, 1 and 0.
      - ``t_wl``, ``t_sae`` for each code, ``t_out`` for a rising and a
        falling Q.
    * - ``macro_read``
@@ -175,8 +177,8 @@ it is not used.
 Results
 -------
 
-``signoff sim signoff/alder_margin.toml model --corner CORNER``, extracted
-column with the schematic periphery:
+``make model-check`` (``signoff sim signoff/alder_margin.toml model`` at
+each corner), extracted column with the schematic periphery:
 
 .. list-table::
    :header-rows: 1
@@ -196,34 +198,40 @@ column with the schematic periphery:
    * - model access (ns)
      - 2.482
      - 4.029
-     - 1.641
-     - 3.085
-     - 2.848
+     - 1.642
+     - 3.079
+     - 2.847
    * - error_pct
      - 0.93
      - 0.76
-     - 0.75
-     - 2.07
-     - 0.99
+     - 0.81
+     - 1.88
+     - 0.95
+   * - transistor CLK to SAE (ns)
+     - 2.011
+     - 3.140
+     - 1.353
+     - 2.457
+     - 2.210
    * - ``t_wl`` (ns)
-     - 0.664
-     - 1.087
+     - 0.663
+     - 1.083
      - 0.468
-     - 0.859
-     - 0.858
+     - 0.857
+     - 0.855
    * - ``t_sae`` code 0 / 5 / 7 (ns)
-     - 0.446 / 2.012 / 2.683
-     - 0.716 / 3.154 / 4.149
-     - 0.322 / 1.351 / 1.800
-     - 0.559 / 2.461 / 3.258
-     - 0.584 / 2.216 / 2.910
-   * - ``t_out`` (ns)
-     - 0.470
-     - 0.875
-     - 0.291
-     - 0.624
-     - 0.631
-   * - read current (uA)
+     - 0.446 / 2.013 / 2.680
+     - 0.716 / 3.154 / 4.139
+     - 0.322 / 1.353 / 1.799
+     - 0.560 / 2.456 / 3.259
+     - 0.584 / 2.217 / 2.903
+   * - ``t_out``, rising / falling Q (ns)
+     - 0.469 / 0.397
+     - 0.876 / 0.741
+     - 0.289 / 0.220
+     - 0.623 / 0.476
+     - 0.630 / 0.547
+   * - read current, either side (uA)
      - 53.7
      - 29.2
      - 78.2
@@ -241,22 +249,29 @@ column with the schematic periphery:
      - -0.70
      - -0.23
      - -0.70
+   * - CPU of the run (s)
+     - 113
+     - 92
+     - 117
+     - 99
+     - 110
 
-The model is late at every corner. Its ``t_sae`` at code 5 is within 4 ps
+The model is late at every corner. Its ``t_sae`` at code 5 is within 14 ps
 of the macro's CLK to SAE, so the difference is in ``t_out``: the slice's
-rising Q, measured on the first read after the operating point, is the
-slower one and exceeds the macro's SAE to Q by 20 ps at tt and 60 ps at
-sf. The two read currents of a cell are equal without mismatch, and the
-50 mV charge gives the same capacitance on both bitlines within 0.03%.
+rising Q, on the first read after the operating point, is the slower one
+and exceeds the macro's SAE to Q by 13 to 20 ps at four corners and by
+58 ps at sf. The two read currents of a cell are equal without mismatch,
+and the 50 mV step gives the same capacitance on both bitlines within
+0.03%.
 
 The wordline reaches half swing after SAE at code 0 at every corner, and
-within 0.07 ns before it at code 1, so the model reads code 0 by the
+at most 0.07 ns before it at code 1, so the model reads code 0 by the
 offsets alone.
 
-A whole run at tt took 130 CPU seconds (``cpu_s``, the ngspice and Icarus
-runs of the script): about 2 s for the column currents, 6 s for the offset,
-50 s for the timing slice and 70 s for the macro read, of which the
-operating point is about half.
+The CPU figure is ``cpu_s``, the ngspice and Icarus runs of the script,
+and it varies by about 10% from run to run on a shared machine. Another
+run at tt took 121 s: 2 s for the column currents, 7 s for the offset,
+42 s for the timing slice and 71 s for the macro read.
 
 Circuit fault
 -------------
@@ -275,20 +290,21 @@ the project (``git apply``, ``make netlist``), the model bench at tt gave:
      - 1.645
    * - model access (ns)
      - 2.482
-     - 1.670
+     - 1.672
    * - error_pct
      - 0.93
-     - 1.54
+     - 1.66
    * - ``t_sae`` code 0 / 5 / 7 (ns)
-     - 0.446 / 2.012 / 2.683
+     - 0.446 / 2.013 / 2.680
      - 0.446 / 1.169 / 1.465
-   * - ``t_out`` (ns)
-     - 0.470
-     - 0.501
+   * - ``t_out``, rising Q (ns)
+     - 0.469
+     - 0.503
 
 The model's access moves with the fault by 0.81 ns while it still agrees
 with the transistors, so model_agreement does not catch this fault, and
-``delay_step`` does.
+``delay_step`` does. With the fault the model reads code 1 by the offsets
+alone, since SAE comes 0.08 ns before the wordline's half swing.
 
 Controller bench
 ----------------
@@ -365,3 +381,15 @@ code 7 to code 0 with the controller (``bench/yield_sweep.py``,
 ``bench/yield_walk_tb.sv``). ``YIELD_CORNER``, ``YIELD_SAMPLES`` and
 ``YIELD_MACROS`` set the corners (with commas), samples and macros; the
 result is ``records/yield_sweep.rst``.
+
+It was run at tt only, with 200 samples of each block bench and 1000
+macros. Every macro passed codes 7 to 1 and failed code 0, at the fitted
+sigmas and at sigmas two standard errors wider, so the failing fraction at
+code 1 is below 0.3% (95% bound) and code 0 fails because the wordline
+reaches half swing after SAE. At code 1 a cell whose weaker side is
+6 sigma low still gives 91 mV, 12.6 offset sigmas. The linear law of the
+model overstates the differential where the bitline swings far (it is
+discharged within 0.6 ns of the wordline at tt). No transistor bench reads
+the macro below code 3, so the model's pass at codes 2 and 1 is not
+checked against transistors.
+

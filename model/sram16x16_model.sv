@@ -23,8 +23,8 @@ module sram16x16_model (
 
     logic [15:0] memory [16];
 
-    // Typical-corner figures of the model bench on the extracted column, so that the
-    // logic bench runs without a parameter file. The model bench always gives its own.
+    // Typical-corner figures of the model bench on the extracted column, kept where no
+    // parameter file sets them. The model bench always gives its own.
     initial begin
         string path;
         t_wl   = 0.664;
@@ -46,10 +46,6 @@ module sram16x16_model (
             load_params(path);
     end
 
-    // parameter file, one entry a line:
-    //   t_wl_ns T | t_sae_ns T0 .. T7 | t_out_ns T | c_bl_ff C | i_read_ua I0 I1
-    //   offset_mv O (every column) | offset_mv COLUMN O | cell ROW COLUMN I0 I1 | word ROW HEX
-    // A cell line must come after i_read_ua, which resets every cell.
     function automatic logic [7:0] first_character(input logic [8*32:1] token);
         for (int index = 32; index > 0; index--)
             if (token[8*index -: 8] != 8'd0)
@@ -57,6 +53,10 @@ module sram16x16_model (
         return 8'd0;
     endfunction
 
+    // parameter file, one entry a line:
+    //   t_wl_ns T | t_sae_ns T0 .. T7 | t_out_ns T | c_bl_ff C | i_read_ua I0 I1
+    //   offset_mv O (every column) | offset_mv COLUMN O | cell ROW COLUMN I0 I1 | word ROW HEX
+    // A cell line must come after i_read_ua, which resets every cell.
     task automatic load_params(input string path);
         integer file, count, row, column;
         reg [8*32:1] key;
