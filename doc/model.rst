@@ -85,7 +85,7 @@ set them.
    * - ``t_out_ns T``
      - ns
      - SAE to Q at half swing
-     - ``slice_timing``, the slower of a rising and a falling Q at code 5
+     - ``slice_timing``, the slower of a rising Q at code 5 and a falling Q at code 6
    * - ``c_bl_ff C``
      - fF
      - bitline capacitance
@@ -177,8 +177,9 @@ it is not used.
 Results
 -------
 
-``make model-check`` (``signoff sim signoff/alder_margin.toml model`` at
-each corner), extracted column with the schematic periphery:
+``signoff sim signoff/alder_margin.toml model --corner CORNER`` at each
+corner (``make model-check`` runs all five), extracted column with the
+schematic periphery:
 
 .. list-table::
    :header-rows: 1
