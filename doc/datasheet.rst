@@ -124,7 +124,11 @@ with 10 fF, the worst bit of sixteen reads and the first read after EN):
      - 3.06
      - 2.81
 
-Each code step adds at least 200 ps at tt. The sense-enable delay, CLK to
+Each code step adds at least 200 ps at tt. Code 0 fires SAE before the
+wordline reaches half swing at every corner (at tt 0.45 ns against
+0.66 ns, from the model bench's timing slice), so it never reads, and
+code 1 leaves about 60 ps of bitline development at tt. Codes 2 and up are
+the usable range; the screen's floor is 3. The sense-enable delay, CLK to
 SAE, against code (delay_line bench, schematic delay line loaded with
 sixteen sense amplifiers):
 
@@ -255,7 +259,20 @@ a start below the floor sets an error bit and ends at once.
 On transistors with the controller in the loop (screen bench, start code 5,
 floor 3) the checkerboard reads back at codes 5, 4 and 3 at every corner,
 with no bit wrong. ``make margin-scan CORNER=ss`` runs the whole walk from
-code 7 down on transistors and writes ``records/margin_scan_ss.rst``.
+code 7 down on transistors: at ss, 1.08 V, 0 C codes 7 to 2 pass and code 1
+fails first at row 5 (``records/margin_scan_ss.rst``, extracted column,
+schematic periphery).
+
+The yield of a part against its code follows from the model with read
+currents and offsets drawn from 200 mismatch samples of the block benches,
+over 1000 macros (``records/yield_sweep.rst``, tt only). Every macro passed
+codes 7 to 1 and failed code 0, also with every sigma two standard errors
+wider, so the failing fraction at code 1 is below 0.3% (95% bound). The
+model's linear bitline law overstates the swing at the slow codes, and no
+transistor bench reads the macro below code 2, so the model's pass at
+code 1 is not checked against transistors.
+
+.. image:: yield_codes.png
 
 Mission mode
 ------------
@@ -280,8 +297,43 @@ cell's read current times the time from wordline to SAE over the bitline
 capacitance, and the column reads correctly only where that differential
 exceeds its offset. Each cell has one read current for each stored value.
 The model bench takes every parameter from its own block simulations at
-the corner and compares the model's access with a short transistor read of
-the whole macro; the two agree within 10% at every corner.
+the corner (cell read currents, bitline capacitance from a charge
+measurement, sense-amplifier offset, and wordline, sense-enable and output
+timing from one column read through the periphery) and compares the
+model's access with its own short transistor read of the whole macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - transistor access, code 5 (ns)
+     - 2.459
+     - 3.999
+     - 1.629
+     - 3.022
+     - 2.820
+   * - model access (ns)
+     - 2.482
+     - 4.029
+     - 1.642
+     - 3.079
+     - 2.847
+   * - difference (%)
+     - 0.93
+     - 0.76
+     - 0.81
+     - 1.88
+     - 0.95
+
+The controller's testbench (``bench/bist_tb.sv``) runs the walk around
+the model with weak rows, a cell weak on one side, a stuck address bit and
+the mission port, nine cases in all (``doc/model.rst``). ``make
+model-check`` runs the model bench at every corner and that testbench.
 
 Layout
 ------
