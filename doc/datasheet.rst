@@ -269,8 +269,8 @@ over 1000 macros (``records/yield_sweep.rst``, tt only). Every macro passed
 codes 7 to 1 and failed code 0, also with every sigma two standard errors
 wider, so the failing fraction at code 1 is below 0.3% (95% bound). The
 model's linear bitline law overstates the swing at the slow codes, and no
-transistor bench reads the macro below code 2, so the model's pass at
-code 1 is not checked against transistors.
+transistor run reads code 1 at tt, so the model's pass there is not
+checked against transistors; on transistors at ss code 1 fails.
 
 .. image:: yield_codes.png
 
