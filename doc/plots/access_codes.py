@@ -10,10 +10,7 @@ taken from the block simulations of the model bench at that corner (model.params
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+from code_axes import figure_against_code, save
 
 CORNERS = ["ff", "tt", "fs", "sf", "ss"]
 
@@ -33,7 +30,7 @@ def parameters(path):
 
 
 def main(folder, output):
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = figure_against_code()
     for corner in CORNERS:
         path = Path(folder) / corner / "model.params"
         if not path.exists():
@@ -41,14 +38,7 @@ def main(folder, output):
         sae, out = parameters(path)
         axes.plot(range(8), [t + out for t in sae], marker="o", markersize=3, label=corner)
     axes.axhline(5, color="grey", linewidth=0.8, linestyle="--")
-    axes.axvline(5, color="grey", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("CODE")
-    axes.set_ylabel("CLK to Q (ns)")
-    axes.set_title("access against code, model with block parameters", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output)
+    save(figure, axes, "CLK to Q (ns)", "access against code, model with block parameters", output)
 
 
 if __name__ == "__main__":

@@ -8,10 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+from code_axes import figure_against_code, save
 
 CORNERS = ["ff", "tt", "fs", "sf", "ss"]
 
@@ -25,20 +22,13 @@ def delays(log):
 
 
 def main(folder, output):
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = figure_against_code()
     for corner in CORNERS:
         log = Path(folder) / corner / "run.log"
         if not log.exists():
             raise SystemExit(f"{log} is missing")
         axes.plot(range(8), delays(log), marker="o", markersize=3, label=corner)
-    axes.axvline(5, color="grey", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("CODE")
-    axes.set_ylabel("CLK to SAE (ns)")
-    axes.set_title("sense-enable delay, schematic, second read", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output)
+    save(figure, axes, "CLK to SAE (ns)", "sense-enable delay, schematic, second read", output)
 
 
 if __name__ == "__main__":

@@ -7,10 +7,7 @@ python3 doc/plots/yield_codes.py records/yield_sweep.rst doc/yield_codes.png
 import re
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+from code_axes import figure_against_code, save
 
 
 def tables(text):
@@ -29,19 +26,13 @@ def tables(text):
 
 
 def main(record, output):
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = figure_against_code()
     for corner, rows in tables(open(record).read()).items():
         codes = [int(row[0]) for row in rows]
         axes.plot(codes, [row[1] for row in rows], marker="o", markersize=3, label=f"{corner}, fitted sigmas")
         axes.plot(codes, [1 - row[3] for row in rows], linestyle="--", linewidth=0.8,
                   label=f"{corner}, 95% lower bound, sigmas wider")
-    axes.set_xlabel("CODE")
-    axes.set_ylabel("macro yield")
-    axes.set_title("yield against code, model with mismatch spreads", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output)
+    save(figure, axes, "macro yield", "yield against code, model with mismatch spreads", output, default_code=False)
 
 
 if __name__ == "__main__":
