@@ -329,3 +329,19 @@ leave, and nothing in a two-corner comparison shows whether a corner will
 meet it. The screen went back to trtol 12 and the default reltol, which ran
 to the end at all five corners in two clean-clone CI runs. A looser screen
 setting needs all five corners run to the end before it is taken.
+
+Screen started from metastable cells
+------------------------------------
+
+After the leaf sheets were redrawn (the same devices, other internal net
+names and so another matrix order), the screen at sf stopped with
+'timestep too small' and no node named at 2.1 ns, during the reset pulse,
+with the settings that had run to the end at every corner before. Its
+operating point had every one of the 256 cells at its metastable point
+(q = qb = 0.53 V at sf), because the screen bench, unlike the read and
+leakage benches, stated no power-up pattern, and the cells then resolved
+from that point by round-off. The screen and margin-scan benches now hold
+every cell and output latch by ``.ic`` in the read bench's pattern; the sf
+deck of that run then resolved every cell at its operating point and ran
+past 40 ns with no step failure. The controller writes the whole array
+before its first read, so the pattern does not reach any figure.
