@@ -328,7 +328,9 @@ the last time point, which the co-simulated controller's truncation can
 leave, and nothing in a two-corner comparison shows whether a corner will
 meet it. The screen went back to trtol 12 and the default reltol, which ran
 to the end at all five corners in two clean-clone CI runs. A looser screen
-setting needs all five corners run to the end before it is taken.
+setting needs all five corners run to the end before it is taken. The next
+run showed that the screen's cells started metastable (the note below), so
+the setting was not the only suspect.
 
 Screen started from metastable cells
 ------------------------------------

@@ -605,6 +605,9 @@ On the extracted column (second comparison):
   'timestep too small' and no node named at 1555.8 ns at ff and at
   195.5 ns at sf, so the screen went back to trtol 12 and the default
   reltol, which had run to the end at all five corners in two CI runs.
+  The run after it stopped at sf at 2.1 ns with those settings too, from
+  cells left metastable at the operating point (``doc/design_notes.rst``),
+  so how much of the first failure came from the setting is not known.
 
 Cost
 ----
