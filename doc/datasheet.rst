@@ -208,7 +208,7 @@ SNM is Seevinck's largest square in the worse lobe of the read butterfly
      - 40 a corner
    * - sense-amplifier offset sigma, populated bitline, untrimmed
      - at most 10 mV
-     - 5.65 mV at ss (extracted column)
+     - 5.68 mV at ss (extracted column)
      - 30 a corner
 
 .. image:: butterfly.png

@@ -61,12 +61,12 @@ alone.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard read back at the default code and the codes below it | at least 3 | 3 | codes | tt | 3 | 3 | met on the schematic |
-| model access time against transistors at the same corner | at most 10 |  | % |  |  |  | not measured |
+| model access time against transistors at the same corner | at most 10 | 1.876 | % | sf | 0.763 | 1.876 | met on the schematic |
 | pattern written and read back, whole macro, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | pattern written and read back, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| read access, clock to valid data, default code, 0 C | at most 5 | 3.9959 | ns | ss | 3.9959 | 3.9959 | met on the schematic |
+| read access, clock to valid data, default code, 0 C | at most 5 | 3.9967 | ns | ss | 3.9967 | 3.9967 | met on the schematic |
 | read access, clock to valid data, default code, 85 C | at most 5 | 3.6647 | ns | ss temp=85 | 3.6647 | 3.6647 | met on the schematic |
-| read access at typical, extracted | at most 3 | 2.4813 | ns | tt | 2.4813 | 2.4813 | met on the schematic (stretch) |
+| read access at typical, extracted | at most 3 | 2.4792 | ns | tt | 2.4792 | 2.4792 | met on the schematic (stretch) |
 | read energy per 16-bit word | at most 2 | 2.1231 | pJ | tt | 2.1231 | 2.1231 | missed on the schematic |
 | read SNM, mean minus 3 sigma | at least 50 | 80.897 | mV | ff, 3sigma of 40 samples | 80.897 | 262.13 | met |
 | write trip mean, tt | at least 100, at most 900 | 501.29 | mV | tt, mean of 40 samples | 501.29 | 501.29 | met |
@@ -79,18 +79,18 @@ alone.
 | write trip sigma, sf | no limit | 17.175 | mV | sf, sigma of 40 samples | 17.175 | 17.175 | measured (stretch) |
 | write trip mean, fs | at least 100, at most 780 | 497.08 | mV | fs, mean of 40 samples | 497.08 | 497.08 | met |
 | write trip sigma, fs | no limit | 16.594 | mV | fs, sigma of 40 samples | 16.594 | 16.594 | measured (stretch) |
-| sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 5.6451 | mV | ss, sigma of 30 samples | 5.5213 | 5.6451 | met on the schematic |
+| sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 5.6756 | mV | ss, sigma of 30 samples | 5.5213 | 5.6756 | met on the schematic |
 | array standby leakage | at most 400 | 301.1 | nA | ff | 301.1 | 301.1 | met on the schematic |
 | standby leakage per bit at 37 C | at most 300 | 36.969 | pA | tt temp=37 | 36.969 | 36.969 | met on the schematic (stretch) |
 | smallest step between adjacent delay codes | at least 200 | 275.54 | ps | tt | 275.54 | 275.54 | met on the schematic |
 | code 0 is fastest, each code slower than the one below | at least 0 | 180.22 | ps | ff | 180.22 | 431.21 | met on the schematic |
-| self-checking bench of the controller around the model | at most 0 |  | failures |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| routed controller, violations | at most 0 |  | violations |  |  |  | not measured |
-| setup slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| self-checking bench of the controller around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| routed controller, violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| setup slack at the slow Liberty corner, 5% derate | at least 0 | 0.5045 | ns | tt | 0.5045 | 0.5045 | met |
+| hold slack at the slow Liberty corner, 5% derate | at least 0 | 0.287 | ns | tt | 0.287 | 0.287 | met |
+| setup slack at the fast Liberty corner, 5% derate | at least 0 | 3.0759 | ns | tt | 3.0759 | 3.0759 | met |
+| hold slack at the fast Liberty corner, 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
 
 The read energy is over its limit on the extracted column and open in
 `signoff/pending` after three recorded attempts (`doc/attempts/`). The same
@@ -100,7 +100,13 @@ corner) and `signoff/column.toml` (DRC, LVS, offset sigma 7.24 mV at tt over
 30 samples) both ended in SIGNOFF PASS, and the planted layout fault (pull-down
 and access widths swapped in the drawn cell) failed the snm row. The
 planted circuit fault (the delay-line bias resistor drawn ten times too
-short) failed the delay_step row. The run ended in SIGNOFF OPEN.
+short) failed the delay_step row, and the planted logic fault (the
+controller's compare taken at the edge that issues the read) failed
+bist_bench. The timed model agreed with the model bench's own transistor
+read within 1.9% at every corner, the controller's bench around the model
+passed its nine cases, and the controller routed with no violation and
+positive slack at both Liberty corners (`doc/bist_flow.rst`). The run ended
+in SIGNOFF OPEN.
 
 Further figures of the same run (extracted column):
 
@@ -119,12 +125,13 @@ Standby: 301 nA in the array ground at ff, 1.32 V, 85 C (1.18 nA a bit),
 and 37 pA a bit at tt, 37 C; the whole macro draws 1.19 uA at ff with EN
 low. Each block's bench also ran once at the crossings of the supply,
 temperature and passive ranges (`doc/crossings.rst`), with no bit error and
-no row missed there. The CI run took 244 CPU minutes, over the 200 that CI
-is allowed, and 32.7 minutes on eight cores (`doc/cpu_time.rst`).
+no row missed there. The CI run took 238 CPU minutes, over the 200 that CI
+is allowed, and 31.5 minutes on eight cores (`doc/cpu_time.rst`).
 
 The delay curve is from the delay_line runs of the same CI run (schematic
 delay line, `make plots`), and the picture of the drawn column from `make
-column-layout` at this revision.
+column-layout`. The datasheet's other curves (`doc/datasheet.rst`) come
+from the same run, and the yield curve from `records/yield_sweep.rst`.
 
 ![CLK to SAE against CODE](doc/delay_codes.png)
 
