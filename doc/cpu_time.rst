@@ -2,15 +2,16 @@ CPU time
 ========
 
 The figures below are from one ``.ci/run`` in a clean clone with an empty
-HOME, on the eight cores of this machine, at the commit that moved the read
-bench to a 1 ns maximum step, the delay_line bench to 200 ps and the screen
-to trtol 12 (``doc/speed_settings.rst``, second comparison). GNU time around
-the test command gave the sum of every process that it started. The time of
-each ngspice run is the span from its deck to the last line of its log;
-every run is one thread, and signoff runs one a core, so the span is close
-to the run's CPU time on a machine with all cores busy. The last column is
-the same bench in the clean-clone run of the commit before (the trapezoidal
-settings and the drawn column), for comparison.
+HOME, on the eight cores of this machine, at commit a73c3e0 (the drawn leaf
+sheets, the timed model and its bench, the controller's bench, reset test
+and flow, the read bench's writes at the default reltol and the sa_offset
+search by ``alter``). GNU time around the test command gave the sum of every
+process that it started. The time of each run is the span from its deck to
+the last line of its log; every ngspice run is one thread, and signoff runs
+one a core, so the span is close to the run's CPU time on a machine with
+all cores busy (the flow runs two threads, so its span is less than its
+CPU). The last column is the same bench in the clean-clone run of bab5325,
+before these changes. The faults' reruns are not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -24,91 +25,96 @@ settings and the drawn column), for comparison.
    * - screen, 170 cycles
      - alder_margin
      - 5
-     - 26.3 to 29.8 min
+     - 27.4 to 29.9 min
+     - 142.2
      - 138.2
-     - 132.2
    * - read, 38 cycles, extracted column
      - alder_margin
      - 6 (five corners, ss also at 85 C)
-     - 10.8 to 12.5 min
+     - 9.7 to 11.8 min
+     - 64.6
      - 68.2
-     - 65.8
+   * - model, block sims and a two-cycle macro read
+     - alder_margin
+     - 5
+     - 104 to 130 s
+     - 9.6
+     -
    * - sa_offset, eight-step bisection
      - alder_margin
      - 150
-     - 5.1 to 10.1 s
+     - 1.7 to 3.8 s
+     - 6.9
      - 17.1
-     - 15.1
    * - delay_line
      - alder_margin
      - 5
-     - 63 to 76 s
+     - 50 to 56 s
+     - 4.5
      - 5.7
-     - 7.7
+   * - bist_flow, OpenROAD flow and timing (two threads)
+     - alder_margin
+     - 1
+     - 110 s
+     - 1.8
+     -
    * - snm, write_trip
      - alder_margin
      - 400
-     - 0.2 to 0.5 s
+     - 0.2 to 0.4 s
+     - 1.7
      - 2.3
-     - 1.9
    * - leakage
      - alder_margin
      - 2
-     - 12 s
-     - 0.4
+     - 10 s
      - 0.3
-   * - circuit fault, delay_line at tt
+     - 0.4
+   * - bist_bench, bist_reset
      - alder_margin
-     - 1
-     - 73 s
-     - 1.2
-     - 1.1
+     - 2
+     - under 1 s
+     - 0.0
+     -
    * - snm, and the layout fault
      - bitcell
      - 400
-     - 0.2 to 0.9 s
+     - 0.2 to 0.6 s
+     - 0.8
      - 2.4
-     - 1.9
    * - sa_offset
      - column
      - 30
-     - 7.8 to 17.3 s
+     - 2.7 to 6.0 s
+     - 1.6
      - 5.3
-     - 3.6
-   * - all ngspice runs
-     - 
-     - 
-     - 
+   * - all runs
+     -
+     -
+     -
+     - 234.0
      - 240.8
-     - 229.8
 
-The whole run took 14,531 s user and 106 s system CPU, 244 CPU minutes, and
-1,963 s (32.7 minutes) of wall time. The sign-off of the models
-configuration took 1,791 s of its simulations' wall time; DRC, LVS and
-extraction of the drawn cells took under a minute each.
+The whole run took 14,175 s user and 91 s system CPU, 238 CPU minutes,
+and 1,889 s (31.5 minutes) of wall time. It ended in SIGNOFF OPEN for the
+macro, with only the read energy open, and SIGNOFF PASS for the drawn
+bitcell and column.
 
-This is over the 200 CPU minutes that CI is allowed, which is open in
-``signoff/pending``, and it is more than the run before although the
-changed benches took fewer Newton iterations: in the settings record the
-read bench went from 29,558 to 27,236 transient iterations at tt (-8%), the
-screen from 81,971 to 74,378 at tt (-9%) and the delay_line bench from a
-50 ps to a 200 ps step. The benches that did not change ran 13% to 47%
-longer than in the run before (sa_offset 17.1 against 15.1 minutes, the
-column's sa_offset 5.3 against 3.6, snm and write_trip 2.3 against 1.9), so
-this machine ran the same work more slowly on this day; in this day's own
-runs a whole-macro Newton iteration took 25 to 26 ms, alone on the machine
-or with it full. Scaled by the unchanged benches together (27.5 against
-22.8 minutes, a factor 1.21) the run would have taken about 202 CPU minutes
-on the machine of the run before, and scaled by sa_offset alone (1.13)
-about 216.
+This is over the 200 CPU minutes that CI is allowed, which stays open in
+``signoff/pending``. The cuts since the run before saved about 17 CPU
+minutes (the read bench's writes at the default reltol, about 10% of the
+read; the sa_offset search without a reset between trials, about 40%),
+and the model bench and the flow added about 12. The two whole-macro
+benches are 207 of the 238 minutes. The screen costs 9 to 10 CPU s a 10 ns
+cycle against the 6.5 s that the budget needs, and the read 15 to 18 s at
+reltol 1e-4: device evaluation is over 90% of each run, about 3,000 PSP
+devices, each a kit subcircuit with its own model card, at 8 to 9 us each a
+Newton iteration, and 4 to 5 iterations a time point. A longer maximum
+step, looser tolerances, a smaller charge tolerance, Gear integration and a
+digital controller clock did not hold or did not help
+(``doc/speed_settings.rst``, settings that did not hold). On a two-core
+machine this run would take about 120 minutes, at the limit of a landing.
 
-The two whole-macro benches cost 9 to 10 CPU seconds a 10 ns cycle, against
-the 6.5 s that the budget needs. Device evaluation is over 90% of each run
-(the log's matrix load time): about 2,950 PSP devices, each a kit
-subcircuit with its own model card, at 8 to 9 us each an iteration, and
-4 to 5 Newton iterations a time point (read and screen). A longer maximum step, looser
-Newton tolerances, Gear integration and a looser reltol on the read bench
-did not hold or did not help (``doc/speed_settings.rst``, settings that did
-not hold). The first-cut macro took 464 CPU minutes and 88 minutes on eight
-cores. On a two-core machine this run would take about 122 minutes, over
-the 120-minute limit of a landing.
+The earlier clean-clone run of a2d8667 (screen at trtol 25 and reltol
+2e-3) took 10,304 s user CPU and 29.4 minutes, but its screen stopped early
+at ff and sf, so it is no measure of a whole run.
