@@ -2,16 +2,18 @@ CPU time
 ========
 
 The figures below are from one ``.ci/run`` in a clean clone with an empty
-HOME, on the eight cores of this machine, at commit a73c3e0 (the drawn leaf
+HOME, on the eight cores of this machine, at commit 454be86 (the drawn leaf
 sheets, the timed model and its bench, the controller's bench, reset test
-and flow, the read bench's writes at the default reltol and the sa_offset
-search by ``alter``). GNU time around the test command gave the sum of every
-process that it started. The time of each run is the span from its deck to
-the last line of its log; every ngspice run is one thread, and signoff runs
-one a core, so the span is close to the run's CPU time on a machine with
-all cores busy (the flow runs two threads, so its span is less than its
-CPU). The last column is the same bench in the clean-clone run of bab5325,
-before these changes. The faults' reruns are not in the table.
+and flow, three planted faults in the macro's configuration, the read
+bench's writes at the default reltol and the sa_offset search by
+``alter``). GNU time around the test command gave the sum of every process
+that it started. The time of each run is the span from its deck to the
+last line of its log; every ngspice run is one thread, and signoff runs one
+a core, so the span is close to the run's CPU time on a machine with all
+cores busy (the flow runs two threads, so its span is less than its CPU).
+The last column is the clean-clone run of a73c3e0 an hour before, whose
+benches were the same but for the third fault. The faults' reruns are not
+in the table.
 
 .. list-table::
    :header-rows: 1
@@ -21,100 +23,102 @@ before these changes. The faults' reruns are not in the table.
      - Runs
      - Per run
      - CPU minutes
-     - Run before
+     - Run of a73c3e0
    * - screen, 170 cycles
      - alder_margin
      - 5
-     - 27.4 to 29.9 min
+     - 21.2 to 23.1 min
+     - 109.8
      - 142.2
-     - 138.2
    * - read, 38 cycles, extracted column
      - alder_margin
      - 6 (five corners, ss also at 85 C)
-     - 9.7 to 11.8 min
+     - 7.6 to 8.0 min
+     - 46.6
      - 64.6
-     - 68.2
    * - model, block sims and a two-cycle macro read
      - alder_margin
      - 5
-     - 104 to 130 s
+     - 84 to 104 s
+     - 8.0
      - 9.6
-     -
    * - sa_offset, eight-step bisection
      - alder_margin
      - 150
-     - 1.7 to 3.8 s
+     - 1.6 to 5.4 s
      - 6.9
-     - 17.1
+     - 6.9
    * - delay_line
      - alder_margin
      - 5
-     - 50 to 56 s
+     - 48 to 52 s
+     - 4.3
      - 4.5
-     - 5.7
    * - bist_flow, OpenROAD flow and timing (two threads)
      - alder_margin
      - 1
-     - 110 s
+     - 106 s
      - 1.8
-     -
+     - 1.8
    * - snm, write_trip
      - alder_margin
      - 400
-     - 0.2 to 0.4 s
+     - 0.2 to 0.5 s
+     - 2.0
      - 1.7
-     - 2.3
    * - leakage
      - alder_margin
      - 2
-     - 10 s
+     - 9 s
      - 0.3
-     - 0.4
+     - 0.3
    * - bist_bench, bist_reset
      - alder_margin
      - 2
      - under 1 s
      - 0.0
-     -
+     - 0.0
    * - snm, and the layout fault
      - bitcell
      - 400
      - 0.2 to 0.6 s
+     - 1.0
      - 0.8
-     - 2.4
    * - sa_offset
      - column
      - 30
-     - 2.7 to 6.0 s
+     - 3.1 to 9.2 s
+     - 2.1
      - 1.6
-     - 5.3
    * - all runs
      -
      -
      -
+     - 182.8
      - 234.0
-     - 240.8
 
-The whole run took 14,175 s user and 91 s system CPU, 238 CPU minutes,
-and 1,889 s (31.5 minutes) of wall time. It ended in SIGNOFF OPEN for the
-macro, with only the read energy open, and SIGNOFF PASS for the drawn
-bitcell and column.
+The whole run took 11,427 s user and 99 s system CPU, 192 CPU minutes,
+and 1,624 s (27.1 minutes) of wall time, within the 200 CPU minutes that CI
+is allowed. It ended in SIGNOFF OPEN for the macro, with only the read
+energy open, and SIGNOFF PASS for the drawn bitcell and column.
 
-This is over the 200 CPU minutes that CI is allowed, which stays open in
-``signoff/pending``. The cuts since the run before saved about 17 CPU
-minutes (the read bench's writes at the default reltol, about 10% of the
-read; the sa_offset search without a reset between trials, about 40%),
-and the model bench and the flow added about 12. The two whole-macro
-benches are 207 of the 238 minutes. The screen costs 9 to 10 CPU s a 10 ns
-cycle against the 6.5 s that the budget needs, and the read 15 to 18 s at
-reltol 1e-4: device evaluation is over 90% of each run, about 3,000 PSP
-devices, each a kit subcircuit with its own model card, at 8 to 9 us each a
-Newton iteration, and 4 to 5 iterations a time point. A longer maximum
-step, looser tolerances, a smaller charge tolerance, Gear integration and a
-digital controller clock did not hold or did not help
-(``doc/speed_settings.rst``, settings that did not hold). On a two-core
-machine this run would take about 120 minutes, at the limit of a landing.
+The run of a73c3e0 took 14,175 s user and 91 s system CPU (238 CPU
+minutes) and 31.5 minutes for the same benches: the macro benches ran 20%
+to 40% longer per run on that machine state (screen 27.4 to 29.9 minutes a
+run, read 9.7 to 11.8). The budget is therefore met in the last run but not
+with a margin that covers the machine's own spread, and it stays listed in
+``signoff/pending`` until a run shows it again. The two whole-macro benches
+are most of every run: device evaluation is over 90% of each, about 3,000
+PSP devices, each a kit subcircuit with its own model card, at 6 to 9 us
+each a Newton iteration, and 4 to 5 iterations a time point. A longer
+maximum step, looser tolerances, a smaller charge tolerance, Gear
+integration and a digital controller clock did not hold or did not help
+(``doc/speed_settings.rst``, settings that did not hold). The cuts of this
+revision saved about 17 CPU minutes against the run of bab5325 (the read
+bench's writes at the default reltol, about 10% of the read; the sa_offset
+search without a reset between trials, about 40%), and the model bench and
+the flow added about 12.
 
-The earlier clean-clone run of a2d8667 (screen at trtol 25 and reltol
-2e-3) took 10,304 s user CPU and 29.4 minutes, but its screen stopped early
-at ff and sf, so it is no measure of a whole run.
+The clean-clone run of a2d8667 (screen at trtol 25 and reltol 2e-3) took
+10,304 s user CPU and 29.4 minutes, but its screen stopped early at ff and
+sf, so it is no measure of a whole run.

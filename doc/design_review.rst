@@ -213,9 +213,9 @@ names the test or run that covers it. A run named as pending is listed in
        delay timing needs it, after a committed comparison at codes 5 and
        3, tt and ss, and on the screen to its end.
      - ``doc/speed_settings.rst``; CPU of a clean-clone CI run in
-       ``doc/cpu_time.rst``: 238 CPU minutes and 31.5 minutes on eight
-       cores at a73c3e0, over the 200 CPU minutes, open in
-       ``signoff/pending``
+       ``doc/cpu_time.rst``: 192 CPU minutes and 27.1 minutes on eight
+       cores at 454be86, but 238 at a73c3e0 with the same benches, so it
+       stays open in ``signoff/pending``
    * - 18
      - Fault patches written against the typed-out sheets stop applying
        once the sheets are redrawn.

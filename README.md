@@ -100,7 +100,9 @@ corner) and `signoff/column.toml` (DRC, LVS, offset sigma 7.24 mV at tt over
 30 samples) both ended in SIGNOFF PASS, and the planted layout fault (pull-down
 and access widths swapped in the drawn cell) failed the snm row. The
 planted circuit fault (the delay-line bias resistor drawn ten times too
-short) failed the delay_step row, and the planted logic fault (the
+short) failed the delay_step row, a second planted circuit fault (the
+select labels of the tap multiplexer's lanes 3 and 4 swapped) failed the
+delay_monotonic row, and the planted logic fault (the
 controller's compare taken at the edge that issues the read) failed
 bist_bench. The timed model agreed with the model bench's own transistor
 read within 1.9% at every corner, the controller's bench around the model
@@ -125,8 +127,10 @@ Standby: 301 nA in the array ground at ff, 1.32 V, 85 C (1.18 nA a bit),
 and 37 pA a bit at tt, 37 C; the whole macro draws 1.19 uA at ff with EN
 low. Each block's bench also ran once at the crossings of the supply,
 temperature and passive ranges (`doc/crossings.rst`), with no bit error and
-no row missed there. The CI run took 238 CPU minutes, over the 200 that CI
-is allowed, and 31.5 minutes on eight cores (`doc/cpu_time.rst`).
+no row missed there. The clean-clone CI run of 454be86 took 192 CPU
+minutes and 27.1 minutes on eight cores, within the 200 CPU minutes that CI
+is allowed, though the run of a73c3e0 with the same benches took 238
+(`doc/cpu_time.rst`).
 
 The delay curve is from the delay_line runs of the same CI run (schematic
 delay line, `make plots`), and the picture of the drawn column from `make
