@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {minimum width, L 0.4u
-raises the write trip and
-cuts standby leakage} -160 -100 0 0 0.2 0.2 {}
-T {1.5 x access width for
-read SNM, kept small for
-standby leakage} -160 30 0 0 0.2 0.2 {}
+T {minimum width, L 1.5u keeps
+the write trip above 100 mV
+at sf beside the long access} -160 -100 0 0 0.2 0.2 {}
+T {kept at 0.3/0.13u so the
+read current is set by the
+access device alone} -160 30 0 0 0.2 0.2 {}
 T {matches MPUQ} 40 -70 0 0 0.2 0.2 {}
 T {matches MPDQ} 40 50 0 0 0.2 0.2 {}
-T {0.2 um leaks less than 0.15
-um (narrow-width Vt drop) at
-the same drive} -610 -40 0 0 0.2 0.2 {}
+T {minimum width, L 2.5u for
+8 uA of read current at tt,
+so a code step adds 50-100 mV} -610 -40 0 0 0.2 0.2 {}
 T {matches MPGQ} 460 -30 0 0 0.2 0.2 {}
 N -600 -200 480 -200 {}
 N -600 -140 480 -140 {}
@@ -56,11 +56,11 @@ C {devices/iopin.sym} -600 290 0 1 {name=p5 lab=qb}
 C {devices/iopin.sym} -600 -140 0 1 {name=p6 lab=vdd}
 C {devices/iopin.sym} -600 140 0 1 {name=p7 lab=vssa}
 C {devices/iopin.sym} -600 190 0 1 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 1 {name=MPUQ l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 1 {name=MPUQ l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 60 0 1 {name=MPDQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MPUQB l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MPUQB l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MPDQB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 -20 3 1 {name=MPGQ l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -20 1 0 {name=MPGQB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 -20 3 1 {name=MPGQ l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -20 1 0 {name=MPGQB l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -10 0 0 {name=l1 lab=q}
 C {devices/lab_pin.sym} 220 10 2 0 {name=l2 lab=qb}
