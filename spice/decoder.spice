@@ -39,23 +39,23 @@ xrow13 pa_n1 pb_n3 sel13 vdd vss row_nor2
 xrow14 pa_n2 pb_n3 sel14 vdd vss row_nor2
 xrow15 pa_n3 pb_n3 sel15 vdd vss row_nor2
 
-* wordline drivers
-xdrv0 sel0 wl0 vdd vss wl_driver
-xdrv1 sel1 wl1 vdd vss wl_driver
-xdrv2 sel2 wl2 vdd vss wl_driver
-xdrv3 sel3 wl3 vdd vss wl_driver
-xdrv4 sel4 wl4 vdd vss wl_driver
-xdrv5 sel5 wl5 vdd vss wl_driver
-xdrv6 sel6 wl6 vdd vss wl_driver
-xdrv7 sel7 wl7 vdd vss wl_driver
-xdrv8 sel8 wl8 vdd vss wl_driver
-xdrv9 sel9 wl9 vdd vss wl_driver
-xdrv10 sel10 wl10 vdd vss wl_driver
-xdrv11 sel11 wl11 vdd vss wl_driver
-xdrv12 sel12 wl12 vdd vss wl_driver
-xdrv13 sel13 wl13 vdd vss wl_driver
-xdrv14 sel14 wl14 vdd vss wl_driver
-xdrv15 sel15 wl15 vdd vss wl_driver
+* wordline drivers, gated by wlen again so the wordline closes two gates after SAE
+xdrv0 sel0 wlen wl0 vdd vss wl_driver
+xdrv1 sel1 wlen wl1 vdd vss wl_driver
+xdrv2 sel2 wlen wl2 vdd vss wl_driver
+xdrv3 sel3 wlen wl3 vdd vss wl_driver
+xdrv4 sel4 wlen wl4 vdd vss wl_driver
+xdrv5 sel5 wlen wl5 vdd vss wl_driver
+xdrv6 sel6 wlen wl6 vdd vss wl_driver
+xdrv7 sel7 wlen wl7 vdd vss wl_driver
+xdrv8 sel8 wlen wl8 vdd vss wl_driver
+xdrv9 sel9 wlen wl9 vdd vss wl_driver
+xdrv10 sel10 wlen wl10 vdd vss wl_driver
+xdrv11 sel11 wlen wl11 vdd vss wl_driver
+xdrv12 sel12 wlen wl12 vdd vss wl_driver
+xdrv13 sel13 wlen wl13 vdd vss wl_driver
+xdrv14 sel14 wlen wl14 vdd vss wl_driver
+xdrv15 sel15 wlen wl15 vdd vss wl_driver
 
 * estimated wire loads: predecode lines run the 40 um height of the row stack
 cpa0 pa_n0 vss 6f
@@ -66,4 +66,7 @@ cpb0 pb_n0 vss 6f
 cpb1 pb_n1 vss 6f
 cpb2 pb_n2 vss 6f
 cpb3 pb_n3 vss 6f
+
+* wlen runs the same height again along the drivers
+cwlen wlen vss 6f
 .ends decoder

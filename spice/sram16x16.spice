@@ -4,7 +4,7 @@
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 code0 code1 code2
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss vssa
 
-* input latches, open while clk and wlen are low
+* input latches, open while clk and wlen are low; the data latches only before a write
 xlen en lat_open en_l vdd vss input_latch
 xlwe we lat_open we_l vdd vss input_latch
 xla0 a0 lat_open a0_l vdd vss input_latch
@@ -14,22 +14,23 @@ xla3 a3 lat_open a3_l vdd vss input_latch
 xlc0 code0 lat_open code0_l vdd vss input_latch
 xlc1 code1 lat_open code1_l vdd vss input_latch
 xlc2 code2 lat_open code2_l vdd vss input_latch
-xld0 d0 lat_open d0_l vdd vss input_latch
-xld1 d1 lat_open d1_l vdd vss input_latch
-xld2 d2 lat_open d2_l vdd vss input_latch
-xld3 d3 lat_open d3_l vdd vss input_latch
-xld4 d4 lat_open d4_l vdd vss input_latch
-xld5 d5 lat_open d5_l vdd vss input_latch
-xld6 d6 lat_open d6_l vdd vss input_latch
-xld7 d7 lat_open d7_l vdd vss input_latch
-xld8 d8 lat_open d8_l vdd vss input_latch
-xld9 d9 lat_open d9_l vdd vss input_latch
-xld10 d10 lat_open d10_l vdd vss input_latch
-xld11 d11 lat_open d11_l vdd vss input_latch
-xld12 d12 lat_open d12_l vdd vss input_latch
-xld13 d13 lat_open d13_l vdd vss input_latch
-xld14 d14 lat_open d14_l vdd vss input_latch
-xld15 d15 lat_open d15_l vdd vss input_latch
+xdataen lat_open we lat_open_d vdd vss data_enable
+xld0 d0 lat_open_d d0_l vdd vss input_latch
+xld1 d1 lat_open_d d1_l vdd vss input_latch
+xld2 d2 lat_open_d d2_l vdd vss input_latch
+xld3 d3 lat_open_d d3_l vdd vss input_latch
+xld4 d4 lat_open_d d4_l vdd vss input_latch
+xld5 d5 lat_open_d d5_l vdd vss input_latch
+xld6 d6 lat_open_d d6_l vdd vss input_latch
+xld7 d7 lat_open_d d7_l vdd vss input_latch
+xld8 d8 lat_open_d d8_l vdd vss input_latch
+xld9 d9 lat_open_d d9_l vdd vss input_latch
+xld10 d10 lat_open_d d10_l vdd vss input_latch
+xld11 d11 lat_open_d d11_l vdd vss input_latch
+xld12 d12 lat_open_d d12_l vdd vss input_latch
+xld13 d13 lat_open_d d13_l vdd vss input_latch
+xld14 d14 lat_open_d d14_l vdd vss input_latch
+xld15 d15 lat_open_d d15_l vdd vss input_latch
 
 * timing
 xtiming clk en_l we_l tap pre_n wlen wen rstart sae lat_open vdd vss timing_control
@@ -75,7 +76,8 @@ xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 
 * estimated wire load of the latch enable along the input latches; pre_n, wen and sae cross
 * the drawn columns, whose extraction carries them
-clat lat_open vss 12f
+clat lat_open vss 5f
+clatd lat_open_d vss 7f
 .ends sram16x16_core
 
 * the macro joins the array ground to vss
