@@ -13,10 +13,6 @@ DEFAULT_CODE = 5
 EN_SETUP = 3e-9
 FIRST_ROW = 6
 
-# cycles at the default reltol: the first fifteen writes
-LOOSE_FROM = 2
-LOOSE_UNTIL = 17
-
 # write order found by a search over address sequences: from the sixth write on, eight of the
 # address changes can glitch only onto rows that already hold another word
 WRITE_ORDER = [3, 10, 12, 5, 15, 0, 8, 4, 13, 7, 1, 14, 11, 2, 9, 6]
@@ -124,17 +120,10 @@ def main():
     print(f".tran 20p {stop * 1e9:.0f}n 0 1n")
     print()
     print(".control")
-    # these writes give no time or energy, so they run at the default reltol; the last write, which
-    # leaves the bitlines for the first read of the block, is back at 1e-4 (doc/speed_settings.rst)
-    print(f"stop when time > {LOOSE_FROM * PERIOD * 1e9:.0f}n")
+    # The writes used to run at the default reltol. With the long access device the output
+    # latch of a column flipped in one 0.9 ns step there while its isolated drain followed the
+    # written bitline, so the whole run stays at 1e-4 (doc/design_notes.rst).
     print("run")
-    print("option reltol=1e-3")
-    print("delete all")
-    print(f"stop when time > {LOOSE_UNTIL * PERIOD * 1e9:.0f}n")
-    print("resume")
-    print("option reltol=1e-4")
-    print("delete all")
-    print("resume")
     print("let errors = 0")
     print("let worst = 0")
     print("let sae_worst = 0")

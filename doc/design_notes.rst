@@ -347,3 +347,22 @@ every cell and output latch by ``.ic`` in the read bench's pattern; the sf
 deck of that run then resolved every cell at its operating point and ran
 past 40 ns with no step failure. The controller writes the whole array
 before its first read, so the pattern does not reach any figure.
+
+Output latch flipped during a write at the default reltol
+---------------------------------------------------------
+
+With the long access device, the read bench on the schematic column at tt
+read every word right but reported 64 errors: four output latches (columns
+0, 6, 10 and 12) went from 0 to 1 during the first write, and Q then held
+the wrong word through every write that the bench checks. The writes ran at
+the default reltol, a setting taken to save time. During a write the
+isolation devices are on, so each latch drain follows its written bitline
+down to about 0.5 V and the detector behind it rises slowly to the rail,
+while SAE holds both set and reset gates shut. At the default reltol one
+0.9 ns time step carried the held latch across to its other state; at
+reltol 1e-4 the same deck kept it (``hold_q`` at 0 V through the write,
+``set_n`` and ``reset_n`` at 1.2 V). The read bench now runs every cycle at
+reltol 1e-4. The same run on the old cell's extraction with the wordline
+gated at its driver showed the same 64 errors, so the flip was a property
+of the setting and the write's slow detector edge, not of the new cell
+alone.

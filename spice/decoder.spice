@@ -1,4 +1,4 @@
-* row decoder: two 2-to-4 nand3 predecoders gated by wlen, nor2 per row, wordline drivers
+* row decoder: two 2-to-4 nand2 predecoders, nor2 per row, wordline drivers gated by wlen
 
 .subckt decoder a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd vss
@@ -10,16 +10,16 @@ xbuf2 a2 a2_t a2_c vdd vss addr_buf
 xbuf3 a3 a3_t a3_c vdd vss addr_buf
 
 * predecode a1 a0, active low
-xpa0 a0_c a1_c wlen pa_n0 vdd vss predecode_nand3
-xpa1 a0_t a1_c wlen pa_n1 vdd vss predecode_nand3
-xpa2 a0_c a1_t wlen pa_n2 vdd vss predecode_nand3
-xpa3 a0_t a1_t wlen pa_n3 vdd vss predecode_nand3
+xpa0 a0_c a1_c pa_n0 vdd vss predecode_nand2
+xpa1 a0_t a1_c pa_n1 vdd vss predecode_nand2
+xpa2 a0_c a1_t pa_n2 vdd vss predecode_nand2
+xpa3 a0_t a1_t pa_n3 vdd vss predecode_nand2
 
 * predecode a3 a2, active low
-xpb0 a2_c a3_c wlen pb_n0 vdd vss predecode_nand3
-xpb1 a2_t a3_c wlen pb_n1 vdd vss predecode_nand3
-xpb2 a2_c a3_t wlen pb_n2 vdd vss predecode_nand3
-xpb3 a2_t a3_t wlen pb_n3 vdd vss predecode_nand3
+xpb0 a2_c a3_c pb_n0 vdd vss predecode_nand2
+xpb1 a2_t a3_c pb_n1 vdd vss predecode_nand2
+xpb2 a2_c a3_t pb_n2 vdd vss predecode_nand2
+xpb3 a2_t a3_t pb_n3 vdd vss predecode_nand2
 
 * row select
 xrow0 pa_n0 pb_n0 sel0 vdd vss row_nor2
@@ -39,7 +39,7 @@ xrow13 pa_n1 pb_n3 sel13 vdd vss row_nor2
 xrow14 pa_n2 pb_n3 sel14 vdd vss row_nor2
 xrow15 pa_n3 pb_n3 sel15 vdd vss row_nor2
 
-* wordline drivers, gated by wlen again so the wordline closes two gates after SAE
+* wordline drivers; wlen reaches only these, so the wordline closes two gates after SAE
 xdrv0 sel0 wlen wl0 vdd vss wl_driver
 xdrv1 sel1 wlen wl1 vdd vss wl_driver
 xdrv2 sel2 wlen wl2 vdd vss wl_driver
@@ -67,6 +67,6 @@ cpb1 pb_n1 vss 6f
 cpb2 pb_n2 vss 6f
 cpb3 pb_n3 vss 6f
 
-* wlen runs the same height again along the drivers
+* wlen runs the height of the driver column
 cwlen wlen vss 6f
 .ends decoder

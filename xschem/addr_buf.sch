@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {complement, drives four
-nand3 inputs} 85 35 0 0 0.2 0.2 {}
+nand2 inputs} 85 35 0 0 0.2 0.2 {}
 T {complement pull-up} 85 -85 0 0 0.2 0.2 {}
 T {true output, drives four
-nand3 inputs} 425 35 0 0 0.2 0.2 {}
+nand2 inputs} 425 35 0 0 0.2 0.2 {}
 T {true output pull-up} 425 -85 0 0 0.2 0.2 {}
 N -200 -170 560 -170 {}
 N -200 170 560 170 {}

@@ -23,9 +23,9 @@ chain} 685 1635 0 0 0.2 0.2 {}
 T {WEN buffer} 1285 1660 0 0 0.2 0.2 {}
 T {32 write-driver NMOS
 gates} 1585 1660 0 0 0.2 0.2 {}
-T {drives 8 predecoder and
-16 wordline-driver inputs,
-two gates from CLK} 385 2535 0 0 0.2 0.2 {}
+T {drives the 16 wordline
+drivers' enables, two
+gates from CLK} 385 2535 0 0 0.2 0.2 {}
 T {opens only after WLEN
 has fallen} 1185 2535 0 0 0.2 0.2 {}
 T {latch enable buffer} 1785 2560 0 0 0.2 0.2 {}
@@ -313,7 +313,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MNSAE l=0.13u w=2.0u ng=1 m=1
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2560 0 0 {name=MPWL0 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2660 0 0 {name=MPWL1 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2790 0 0 {name=MNWL0 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2790 0 0 {name=MNWL1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2790 0 0 {name=MNWL1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1660 0 0 {name=MPWN0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MPWN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1890 0 0 {name=MNWN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -50,10 +50,10 @@ C {devices/ipin.sym} -200 120 0 0 {name=p5 lab=wlen}
 C {devices/opin.sym} 660 0 0 0 {name=p2 lab=wl}
 C {devices/iopin.sym} -200 -170 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 230 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MPA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -60 0 0 {name=MPEN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MPA l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -60 0 0 {name=MPEN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MNA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNEN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 60 0 0 {name=MNDRV l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 60 0 0 {name=MNDRV l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -60 0 0 {name=MPDRV l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -60 0 0 {name=l1 lab=wlen}
