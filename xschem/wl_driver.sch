@@ -11,7 +11,7 @@ width of one pull-down} 60 55 0 0 0.2 0.2 {}
 T {wlen at the driver, so the
 wordline falls two gates
 after SAE} 60 175 0 0 0.2 0.2 {}
-T {wordline low within 0.1 ns,
+T {wordline low 0.13 ns after wlen,
 holds 32 access gates off} 445 75 0 0 0.2 0.2 {}
 T {wordline high, 32 long access
 gates (about 80 fF) and the
