@@ -1,96 +1,128 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # device sizes (um), as in xschem/bitcell.sch
-set pull_down_w 0.3   ;# 1.5 x access width for read SNM
+set pull_down_w 0.3
 set pull_down_l 0.13
-set access_w 0.2      ;# small for standby leakage
-set access_l 0.13
-set pull_up_w 0.15    ;# minimum width
-set pull_up_l 0.4     ;# long, for the write trip and leakage
+set access_w 0.15
+set access_l 2.5
+set pull_up_w 0.15
+set pull_up_l 1.5
 
-# The vss rail and substrate tap lie on the bottom edge, the vdd rail and n-well tap on the top
-# edge, so rows mirrored in pairs share them. Bitlines and vssa are vertical Metal2, the wordline
-# horizontal Metal1, and vdd and vss are strapped on vertical Metal3.
+# The access devices and pull-ups are turned so that their long channels run along the bitline,
+# and the cell grows in height rather than width. The vss rail and substrate tap lie on the bottom
+# edge, the vdd rail and n-well tap on the top edge, so rows mirrored in pairs share them.
+# Bitlines and vssa are vertical Metal2, the wordline horizontal Metal1, and vdd and vss are
+# strapped on vertical Metal3.
 proc draw_bitcell {} {
     global pull_down_w pull_down_l access_w access_l pull_up_w pull_up_l
 
-    set access [core::mos sg13_lv_nmos $access_w $access_l botc 1]
+    set access [core::mos sg13_lv_nmos $access_w $access_l]
     set pull_down [core::mos sg13_lv_nmos $pull_down_w $pull_down_l]
     set pull_up [core::mos sg13_lv_pmos $pull_up_w $pull_up_l]
+    set access_pitch [core::pitch $access 90]
+    set pull_up_pitch [core::pitch $pull_up 90]
+    set pull_down_pitch [core::pitch $pull_down]
 
-    # columns: bl, access, q, pull-down, vssa, vssa, pull-down, qb, access, blb
-    set x_bl 0.255
-    set x_access [expr {$x_bl + [core::pitch $access]}]
-    set x_q [expr {$x_access + [core::pitch $access]}]
-    set x_gate [expr {$x_q + [core::pitch $pull_down]}]
-    set x_source [expr {$x_gate + [core::pitch $pull_down]}]
-    # two vssa contacts at minimum spacing put the pull-down gates under the pull-up gates
-    set width [core::snap [expr {2 * $x_source + 0.34}]]
-    set middle [expr {$width / 2.0}]
-    set x_pq [expr {$middle - 2 * [core::pitch $pull_up]}]
-    set x_up [expr {$middle - [core::pitch $pull_up]}]
-    set x_contact [expr {$x_q + 0.08 + 0.18 + 0.13 + 0.01}]
-
-    # rows: wordline, NMOS, qb branch, q branch, PMOS
-    set n_half [expr {max(0.15, $access_w / 2.0, $pull_down_w / 2.0)}]
+    # contact regions are at least 0.3 um across, and a gate overhangs its channel by 0.18 um
+    set n_half [expr {max(0.15, $pull_down_w / 2.0, $access_w / 2.0)}]
     set p_half [expr {max(0.15, $pull_up_w / 2.0)}]
-    set wl_offset [dict get [core::measure $access 0] py]
-    set y_n [core::snap [expr {max(0.1 + 0.18 + 0.08, 0.15 + 0.07 + 0.15) - $wl_offset}]]
-    set y_wl [expr {$y_n + $wl_offset}]
+    set access_reach [expr {$access_w / 2.0 + 0.18}]
+    set pull_up_reach [expr {$pull_up_w / 2.0 + 0.18}]
+    set pull_up_end [expr {$pull_up_pitch + 0.15}]
+
+    # columns: bitline and access device at the edge, pull-down gate, vssa contacts, pull-up
+    set x_bl 0.255
+    set x_gate [expr {$x_bl + $access_reach + 0.18 + $pull_down_l / 2.0}]
+    set x_source [expr {$x_gate + $pull_down_pitch}]
+    set x_well [expr {$x_bl + $n_half + 0.31}]
+    set x_up [expr {$x_well + 0.31 + $p_half}]
+    set width [core::snap [expr {ceil((2 * ($x_up + $pull_up_reach) + 0.18) / 0.01) * 0.01}]]
+    set middle [expr {$width / 2.0}]
+    # wordline and gate contacts, each 0.14 um off the channel it sits beside
+    set x_word [expr {$x_bl + $access_w / 2.0 + 0.22}]
+    set x_pad [expr {$x_gate + 0.085}]
+    set x_far_pad [expr {$width - $x_up + $pull_up_w / 2.0 + 0.22}]
+
+    # rows: NMOS strip, qb branch, pull-up drains, q branch, wordline, bitline contacts
+    set y_n [expr {0.15 + 0.21 + $n_half}]
+    set y_bl [expr {$y_n + 2 * $access_pitch}]
+    set y_up [expr {$y_n + $n_half + 0.31 + 0.31 + $pull_up_end}]
+    set y_drain [expr {$y_up - $pull_up_pitch}]
+    set y_qb [expr {$y_n + $n_half + 0.22}]
+    set y_q [expr {$y_drain + 0.13 + 0.18 + 0.08}]
+    set y_band [expr {$y_up - $pull_up_l / 2.0}]
+    set y_wl [expr {$y_q + 0.48}]
     set ::wordline_y $y_wl
-    set y_qb [expr {$y_n + $n_half + 0.23}]
-    set y_q [expr {$y_qb + 0.35}]
-    set y_p [expr {$y_q + 0.15 + 0.07 + $p_half}]
-    set height [core::snap [expr {ceil(($y_p + $p_half + 0.21 + 0.15) / 0.1) * 0.1}]]
+    set height [core::snap [expr {ceil(max($y_bl + 0.15 + 0.28, $y_up + $pull_up_end + 0.36) / 0.01) * 0.01}]]
 
     cellname create bitcell
     load bitcell
     box values 0 0 0 0
 
     # devices
-    core::place $access $x_access $y_n
-    core::place $pull_down $x_gate $y_n
-    core::place $pull_down [expr {$width - $x_gate}] $y_n
-    core::place $access [expr {$width - $x_access}] $y_n
-    core::place $pull_up $x_up $y_p
-    core::place $pull_up [expr {$width - $x_up}] $y_p
-    core::rect ndiff [expr {$x_source + 0.08}] [expr {$y_n - 0.15}] \
-        [expr {$width - $x_source - 0.08}] [expr {$y_n + 0.15}]
+    foreach side {left right} {
+        set mirror [expr {$side eq "right"}]
+        core::place $access [flip $mirror $x_bl $width] [expr {$y_n + $access_pitch}] 90
+        core::place $pull_down [flip $mirror $x_gate $width] $y_n
+        core::place $pull_up [flip $mirror $x_up $width] $y_up 90
 
-    # inverter gates, contacted beside the line
-    foreach {x_line x_pad y_pad} [list $x_gate $x_contact $y_qb \
-            [expr {$width - $x_gate}] [expr {$width - $x_contact}] $y_q] {
-        core::rect poly [expr {$x_line - $pull_down_l / 2}] [expr {$y_n + $n_half + 0.1}] \
-            [expr {$x_line + $pull_down_l / 2}] [expr {$y_p - $pull_up_w / 2 - 0.1}]
-        core::rect poly [expr {min($x_pad - 0.15, $x_line - $pull_down_l / 2)}] [expr {$y_pad - 0.15}] \
-            [expr {max($x_pad + 0.15, $x_line + $pull_down_l / 2)}] [expr {$y_pad + 0.15}]
-        core::rect pc [expr {$x_pad - 0.08}] [expr {$y_pad - 0.08}] [expr {$x_pad + 0.08}] [expr {$y_pad + 0.08}]
-        core::rect m1 [expr {$x_pad - 0.13}] [expr {$y_pad - 0.08}] [expr {$x_pad + 0.13}] [expr {$y_pad + 0.08}]
+        # the pull-down's own drain contact would crowd the access contact, so its drain
+        # becomes plain diffusion out to the access device
+        set x_drain [flip $mirror [expr {$x_gate - $pull_down_pitch}] $width]
+        core::clear ndiffc [expr {$x_drain - 0.08}] [expr {$y_n - $n_half}] [expr {$x_drain + 0.08}] [expr {$y_n + $n_half}]
+        core::clear m1 [expr {$x_drain - 0.13}] [expr {$y_n - $n_half}] [expr {$x_drain + 0.13}] [expr {$y_n + $n_half}]
+        core::rect ndiff [flip $mirror [expr {$x_bl + 0.08}] $width] [expr {$y_n - $pull_down_w / 2.0}] \
+            [flip $mirror [expr {$x_gate - $pull_down_l / 2.0}] $width] [expr {$y_n + $pull_down_w / 2.0}]
     }
+    core::rect ndiff [expr {$x_source + 0.08}] [expr {$y_n - $pull_down_w / 2.0}] \
+        [expr {$width - $x_source - 0.08}] [expr {$y_n + $pull_down_w / 2.0}]
 
-    # storage nodes, each crossing to the far inverter's gate
-    foreach {x_n x_p x_far y_branch} [list $x_q $x_pq [expr {$width - $x_contact}] $y_q \
-            [expr {$width - $x_q}] [expr {$width - $x_pq}] $x_contact $y_qb] {
-        core::rect m1 [expr {$x_n - 0.08}] [expr {$y_n - 0.08}] [expr {$x_n + 0.08}] [expr {$y_p + 0.08}]
-        core::rect m1 [expr {min($x_n, $x_p) - 0.13}] [expr {$y_p - 0.08}] \
-            [expr {max($x_n, $x_p) + 0.08}] [expr {$y_p + 0.08}]
-        core::rect m1 [expr {min($x_n, $x_far) - 0.08}] [expr {$y_branch - 0.08}] \
-            [expr {max($x_n, $x_far) + 0.08}] [expr {$y_branch + 0.08}]
+    # left inverter gate (qb): contact above the NMOS strip, joined to the pull-up at its foot
+    set half_l [expr {$pull_down_l / 2.0}]
+    core::rect poly [expr {$x_gate - $half_l}] $y_n [expr {$x_gate + $half_l}] [expr {$y_band + 0.2}]
+    core::rect poly [expr {$x_gate - $half_l}] $y_band $x_up [expr {$y_band + 0.2}]
+    core::rect poly [expr {$x_gate - $half_l}] [expr {$y_qb - 0.15}] [expr {$x_pad + 0.15}] [expr {$y_qb + 0.15}]
+    core::rect pc [expr {$x_pad - 0.08}] [expr {$y_qb - 0.08}] [expr {$x_pad + 0.08}] [expr {$y_qb + 0.08}]
+    core::rect m1 [expr {$x_pad - 0.13}] [expr {$y_qb - 0.08}] [expr {$x_pad + 0.13}] [expr {$y_qb + 0.08}]
+
+    # right inverter gate (q): contact on the pull-up's outer side, which also joins the pull-down
+    set x_right [expr {$width - $x_gate}]
+    core::rect poly [expr {$x_right - $half_l}] $y_n [expr {$x_right + $half_l}] $y_q
+    core::polycontact $x_far_pad $y_q
+    core::rect poly [expr {$x_far_pad - 0.15}] [expr {min($y_band, $y_q - 0.15)}] [expr {$x_right + $half_l}] [expr {$y_q + 0.15}]
+
+    # storage nodes: each runs from its NMOS contact up to its pull-up drain, and q climbs over
+    # its own pull-up to reach the far gate above the drains
+    foreach {x_n x_p} [list $x_bl $x_up [expr {$width - $x_bl}] [expr {$width - $x_up}]] {
+        core::vwire m1 $x_n $y_n $y_drain
+        core::hwire m1 $x_n $x_p $y_drain
     }
+    core::vwire m1 $x_up $y_drain $y_q
+    core::hwire m1 $x_up $x_far_pad $y_q
+    core::hwire m1 $x_pad [expr {$width - $x_bl}] $y_qb
 
-    # wordline, rails and taps
+    # wordline, contacted on the inner side of each access gate
+    foreach x [list $x_word [expr {$width - $x_word}]] {
+        core::polycontact $x $y_wl
+    }
     core::rect m1 0 [expr {$y_wl - 0.08}] $width [expr {$y_wl + 0.08}]
+
+    # rails and taps
     core::rect m1 0 -0.1 $width 0.1
     core::rect m1 0 [expr {$height - 0.1}] $width [expr {$height + 0.1}]
-    core::rect m1 [expr {$middle - 0.13}] [expr {$y_p - 0.08}] [expr {$middle + 0.13}] $height
-    core::tap p 0.5 [expr {$width - 0.5}] 0
-    core::rect nwell 0 [expr {$y_p - $p_half - 0.31}] $width [expr {$height + 0.15 + 0.31}]
-    core::tap n 0.5 [expr {$width - 0.5}] $height
+    foreach x [list $x_up [expr {$width - $x_up}]] {
+        core::vwire m1 $x [expr {$y_up + $pull_up_pitch}] $height
+    }
+    # the substrate tap keeps its pSD 0.3 um clear of the pull-down gates
+    set x_tap [expr {$x_gate + $pull_down_l / 2.0 + 0.3 + 0.03 + 0.07}]
+    core::tap p $x_tap [expr {$width - $x_tap}] 0
+    core::rect nwell $x_well [expr {$y_up - $pull_up_end - 0.31}] [expr {$width - $x_well}] [expr {$height + 0.15 + 0.24}]
+    core::tap n [expr {$x_well + 0.24 + 0.07}] [expr {$width - $x_well - 0.24 - 0.07}] $height
 
     # bitlines and vssa
     foreach x [list $x_bl [expr {$width - $x_bl}]] {
-        core::via 1 $x $y_n
-        core::rect m1 [expr {$x - 0.15}] [expr {$y_n - 0.105}] [expr {$x + 0.15}] [expr {$y_n + 0.2}]
+        core::via 1 $x $y_bl
+        core::rect m1 [expr {$x - 0.15}] [expr {$y_bl - 0.15}] [expr {$x + 0.15}] [expr {$y_bl + 0.15}]
         core::rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
     }
     core::rect m1 [expr {$x_source - 0.13}] [expr {$y_n - 0.08}] [expr {$width - $x_source + 0.13}] [expr {$y_n + 0.08}]
@@ -105,19 +137,25 @@ proc draw_bitcell {} {
         core::via 2 $x $y
         core::rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
     }
+    core::rect m1 [expr {$x_strap - 0.15}] [expr {$height - 0.15}] [expr {$x_up + 0.08}] $height
 
     # ports
     core::pin bl m2 $x_bl [expr {$height / 2}] 1
     core::pin blb m2 [expr {$width - $x_bl}] [expr {$height / 2}] 2
     core::pin wl m1 $middle $y_wl 3
-    core::pin q m1 $x_q [expr {($y_n + $y_p) / 2}] 4
-    core::pin qb m1 [expr {$width - $x_q}] [expr {($y_n + $y_p) / 2}] 5
+    core::pin q m1 $x_bl [expr {($y_n + $y_drain) / 2}] 4
+    core::pin qb m1 [expr {$width - $x_bl}] [expr {($y_n + $y_drain) / 2}] 5
     core::pin vdd m1 0.2 $height 6
     core::pin vssa m2 $middle [expr {$height / 2}] 7
     core::pin vss m1 0.2 0 8
 
     core::frame $width $height
     return [list $width $height]
+}
+
+# x on the left half, or its mirror image
+proc flip {mirror x width} {
+    expr {$mirror ? $width - $x : $x}
 }
 
 set bitcell_size [draw_bitcell]
