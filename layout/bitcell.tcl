@@ -36,7 +36,7 @@ proc draw_bitcell {} {
     set x_source [expr {$x_gate + $pull_down_pitch}]
     set x_well [expr {$x_bl + $n_half + 0.31}]
     set x_up [expr {$x_well + 0.31 + $p_half}]
-    set width [core::snap [expr {ceil((2 * ($x_up + $pull_up_reach) + 0.18) / 0.01) * 0.01}]]
+    set width [core::snap [expr {ceil((2 * ($x_up + $pull_up_reach) + 0.18) / 0.05 - 1e-6) * 0.05}]]
     set middle [expr {$width / 2.0}]
     # wordline and gate contacts, each 0.14 um off the channel it sits beside
     set x_word [expr {$x_bl + $access_w / 2.0 + 0.22}]
@@ -53,7 +53,10 @@ proc draw_bitcell {} {
     set y_band [expr {$y_up - $pull_up_l / 2.0}]
     set y_wl [expr {$y_q + 0.48}]
     set ::wordline_y $y_wl
-    set height [core::snap [expr {ceil(max($y_bl + 0.15 + 0.28, $y_up + $pull_up_end + 0.36) / 0.01) * 0.01}]]
+    # The pull-up's pSD must stop 0.19 um short of the vdd edge: closer, Magic's output bridges it
+    # to the mirrored row's across the n-well tap and leaves slivers narrower than pSD.a.
+    set height [core::snap [expr {ceil(max($y_bl + 0.15 + 0.28, $y_up + $pull_up_end + 0.36, \
+        $y_up + $pull_up_end + 0.18 + 0.2) / 0.01 - 1e-6) * 0.01}]]
 
     cellname create bitcell
     load bitcell
@@ -116,6 +119,7 @@ proc draw_bitcell {} {
     # the substrate tap keeps its pSD 0.3 um clear of the pull-down gates
     set x_tap [expr {$x_gate + $pull_down_l / 2.0 + 0.3 + 0.03 + 0.07}]
     core::tap p $x_tap [expr {$width - $x_tap}] 0
+    set ::substrate_tap_x $x_tap
     core::rect nwell $x_well [expr {$y_up - $pull_up_end - 0.31}] [expr {$width - $x_well}] [expr {$height + 0.15 + 0.24}]
     core::tap n [expr {$x_well + 0.24 + 0.07}] [expr {$width - $x_well - 0.24 - 0.07}] $height
 

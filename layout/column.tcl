@@ -19,8 +19,8 @@ set size(MPISOL)  {0.5 0.13 1}   ;# bitline isolation, off while sensing
 set size(MPISOR)  {0.5 0.13 1}
 set size(MNINL)   {2.8 0.25 2}   ;# input pair, about 1 um2 a side for the offset
 set size(MNINR)   {2.8 0.25 2}
-set size(MPLDL)   {0.5 0.2 1}    ;# cross-coupled loads
-set size(MPLDR)   {0.5 0.2 1}
+set size(MPLDL)   {0.5 0.2 2}    ;# cross-coupled loads
+set size(MPLDR)   {0.5 0.2 2}
 set size(MNTAIL)  {0.8 0.13 2}   ;# latch tail on sae
 set size(MNSENL)  {0.4 0.13 1}   ;# sa to fall_l
 set size(MPSENL)  {0.15 0.13 1}
@@ -149,7 +149,7 @@ proc draw_write_driver {} {
     to_bitline [expr {$x_dn - [core::pitch $data]}] $y_stack left
     to_bitline [expr {$x_d + [core::pitch $data_b]}] $y_stack right
     core::hwire m1 0 $width 0 0.2
-    core::tap p 0.5 [expr {$width - 0.5}] 0
+    core::tap p $::substrate_tap_x [expr {$width - $::substrate_tap_x}] 0
     core::vwire m1 $middle 0 $y_stack
     core::hwire m1 $x_en $x_enb $y_pad
     core::vwire m1 $middle $y_pad $y_enable
@@ -256,9 +256,9 @@ proc draw_precharge {} {
 # Sense amplifier, drawn downward from the array's bottom vss rail at y = 0. The latch core is a
 # stack of rotated devices between the sa track on the left and the sab track on the right, each
 # reaching its drain net on one side and its gate net on the other, so poly does the crossing.
-# The input pair is four separate fingers, ABBA with a dummy at each end, every drain above its
-# source. The logic rows below keep their supply contacts on the slice edges, shared with the
-# neighbouring slice.
+# The loads and the input pair are four separate fingers each, ABBA, every finger's current in the
+# same direction, and the input pair has a dummy at each end. The logic rows below keep their
+# supply contacts on the slice edges, shared with the neighbouring slice.
 proc draw_sense_amp {} {
     global width middle x_bl x_vdd_strap x_vss_strap
     set x_sa 0.46
@@ -268,7 +268,7 @@ proc draw_sense_amp {} {
     load sense_amp
     box values 0 0 0 0
 
-    # bitline isolation, gates on the sae line
+    # bitline isolation, gates on the sae line, both with the bitline on the left
     set iso_l [pmos MPISOL topc 1]
     set iso_r [pmos MPISOR topc 1]
     set iso_half [expr {max([finger MPISOL], [finger MPISOR]) / 2.0}]
@@ -284,11 +284,13 @@ proc draw_sense_amp {} {
     core::hwire m1 0 $width $y_sae
     core::strap $middle $y_sae s
     to_bitline $x_edge $y_iso left
-    to_bitline [expr {$width - $x_edge}] $y_iso right
+    set x_blb [expr {$x_iso_r - [core::pitch $iso_r]}]
+    core::via 1 $x_blb $y_iso
+    core::hwire m2 $x_blb [expr {$width - $x_bl}] $y_iso 0.2
     bitlines $y_iso 0
     set y_jog [expr {$y_iso - 0.55}]
     foreach {x_contact x_track} [list [expr {$x_iso_l + [core::pitch $iso_l]}] $x_sa \
-            [expr {$x_iso_r - [core::pitch $iso_r]}] $x_sab] {
+            [expr {$width - $x_edge}] $x_sab] {
         core::vwire m1 $x_contact $y_iso $y_jog
         core::hwire m1 $x_contact $x_track $y_jog
         core::via 1 $x_track $y_jog
@@ -302,31 +304,45 @@ proc draw_sense_amp {} {
     core::strap $x_vdd_strap $y_rail1
     tab vdd $y_rail1
 
-    # loads, one island each (vdd, gate, sa above sab, gate, vdd), so that sa and sab see the same
-    # neighbours and carry the same wiring capacitance
-    set load_l [pmos MPLDL topc 1]
-    set load_r [pmos MPLDR topc 1]
-    set step [core::pitch $load_l 90]
-    set reach [dict get [core::measure $load_l 90] px]
+    # loads: A, B, B, A with A = MPLDL (drain sa, gate sab) and B = MPLDR, every source above its
+    # drain; the sources reach the vdd rail on one Metal2 track down the middle
+    set finger_a [pmos MPLDL topc 1]
+    set finger_b [pmos MPLDR topc 1]
+    set step [core::pitch $finger_a 90]
+    set reach [dict get [core::measure $finger_a 90] px]
     set island [expr {2 * $step + 0.3 + 0.21}]
-    set y_upper [expr {$y_rail1 - 0.15 - 0.25 - 0.15 - $step}]
-    set y_lower [expr {$y_upper - $island}]
-    core::place $load_l $middle $y_upper 90
-    core::place $load_r $middle $y_lower 270
-    core::hwire m1 $x_sa $middle [expr {$y_upper - $step}]
-    core::hwire m1 $middle $x_sab [expr {$y_lower + $step}]
-    core::hwire m1 [expr {$middle + $reach}] $x_sab $y_upper
-    core::hwire m1 $x_sa [expr {$middle - $reach}] $y_lower
-    foreach {x y} [list $x_sa [expr {$y_upper - $step}] $x_sab [expr {$y_lower + $step}] \
-            $x_sab $y_upper $x_sa $y_lower] {
-        core::via 1 $x $y
-        core::landing $x $y
+    set y_first [expr {$y_rail1 - 0.15 - 0.25 - 0.15 - $step}]
+    set k 0
+    foreach role {A B B A} {
+        set y [expr {$y_first - $k * $island}]
+        set drain [expr {$y - $step}]
+        if {$role eq "A"} {
+            core::place $finger_a $middle $y 90
+            core::hwire m1 $x_sa $middle $drain
+            core::hwire m1 [expr {$middle + $reach}] $x_sab $y
+            set ends [list $x_sa $drain $x_sab $y]
+        } else {
+            core::place $finger_b $middle $y 270
+            core::hwire m1 $middle $x_sab $drain
+            core::hwire m1 $x_sa [expr {$middle - $reach}] $y
+            set ends [list $x_sab $drain $x_sa $y]
+        }
+        foreach {x y_end} $ends {
+            core::via 1 $x $y_end
+            core::landing $x $y_end
+        }
+        core::via 1 $middle [expr {$y + $step}] vert
+        # the source's landing reaches away from the gate contact to make up the Metal1 area
+        set away [expr {$role eq "A" ? -1 : 1}]
+        core::rect m1 [expr {$middle - $away * 0.105}] [expr {$y + $step - 0.1}] \
+            [expr {$middle + $away * 0.3}] [expr {$y + $step + 0.15}]
+        incr k
     }
-    foreach y [list [expr {$y_upper + $step}] [expr {$y_lower - $step}] $y_rail1] {
-        core::via 1 $middle $y
-    }
-    core::vwire m2 $middle [expr {$y_lower - $step}] $y_rail1 0.2
-    set well_bottom [expr {$y_lower - $step - 0.15 - 0.31}]
+    set y_lower [expr {$drain + $step}]
+    set step_load $step
+    core::via 1 $middle $y_rail1
+    core::vwire m2 $middle [expr {$y_lower + $step}] $y_rail1 0.2
+    set well_bottom [expr {$drain - 0.15 - 0.31}]
     core::rect nwell 0 $well_bottom $width [expr {-0.15 - 0.24}]
 
     # input pair: dummy, A, B, B, A, dummy, with A = MNINL (drain sa, gate sab) and B = MNINR;
@@ -357,14 +373,21 @@ proc draw_sense_amp {} {
                 set ends [list $x_sab $drain $x_sa $y]
             }
             dummy {
-                # gate, drain and source on tail, dropped as a shorted device; the upper dummy's
-                # gate contact is on the left and the lower one's on the right, to keep sa and sab even
+                # Gate, drain and source on one supply, dropped as a shorted device. On tail,
+                # Magic gave such a device the whole tail diffusion as its source area, and the
+                # dummies' own diffusion loaded tail as well. The upper dummy goes to vdd, the
+                # lower one to vss; the upper one's gate contact is on the left and the lower
+                # one's on the right, to keep sa and sab even.
                 set turn [expr {$k == 0 ? 270 : 90}]
                 set x_gate [expr {$k == 0 ? $middle - $reach : $middle + $reach}]
                 core::place $finger_a $middle $y $turn
-                core::vwire m1 $x_gate $y $drain
+                core::vwire m1 $x_gate $source $drain
                 core::hwire m1 $x_gate $middle $drain
-                core::via 1 $middle $drain vert
+                core::hwire m1 $x_gate $middle $source
+                if {$k == 0} {
+                    core::via 1 $middle $drain vert
+                    core::vwire m2 $middle $drain [expr {$y_lower + $step_load}] 0.2
+                }
                 set ends {}
             }
         }
@@ -373,7 +396,9 @@ proc draw_sense_amp {} {
             core::via 1 $x $y_end
             core::landing $x $y_end
         }
-        core::via 1 $middle $source vert
+        if {$role ne "dummy"} {
+            core::via 1 $middle $source vert
+        }
         set y_last $source
     }
 
@@ -392,7 +417,8 @@ proc draw_sense_amp {} {
     core::via 2 $middle $y_strap
     core::via 1 $middle $y_tail
     core::landing $middle $y_tail
-    core::vwire m2 $middle [expr {$y_first + $step}] $y_tail 0.2
+    core::vwire m1 [expr {$middle + $tail_step}] $y_last $y_tail
+    core::vwire m2 $middle [expr {$y_first - $island - $step}] $y_tail 0.2
     set y_rail2 [expr {$y_gate - 0.55}]
     foreach x [list [expr {$middle - $tail_step}] [expr {$middle + $tail_step}]] {
         core::via 1 $x $y_tail vert

@@ -18,9 +18,9 @@ bitline} -560 20 0 0 0.2 0.2 {}
 T {input pair, mirror
 of MNINL} 200 40 0 0 0.2 0.2 {}
 T {latch load, long to cut its
-share of the offset, narrow
-because its gate loads the
-bitline} -560 -130 0 0 0.2 0.2 {}
+share of the offset, two
+fingers for the common
+centroid} -560 -130 0 0 0.2 0.2 {}
 T {latch load, mirror
 of MPLDL} 200 -140 0 0 0.2 0.2 {}
 T {tail, resolves the latch in
@@ -232,8 +232,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -260 -200 0 1 {name=MPISOL l=0.13u w=0.5u ng=1 m=
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=MPISOR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 1 {name=MNINL l=0.25u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MNINR l=0.25u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -120 0 1 {name=MPLDL l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MPLDR l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -120 0 1 {name=MPLDL l=0.2u w=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MPLDR l=0.2u w=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 240 0 0 {name=MNTAIL l=0.13u w=0.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 0 {name=MNSENL l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 0 {name=MPSENL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
