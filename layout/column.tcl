@@ -433,7 +433,12 @@ proc draw_sense_amp {} {
 
     core::vwire m2 $x_sa $y_jog [expr {$y_rail2 - 0.42}] 0.2
     core::vwire m2 $x_sab $y_jog [expr {$y_rail2 - 0.42}] 0.2
-    core::vwire m3 $middle $y_sae $y_strap 0.2
+    # sae runs down the latch on Metal4, which halves its coupling to the vdd and tail tracks on
+    # Metal2 below it
+    foreach y [list $y_sae $y_strap] {
+        sae_drop $y
+    }
+    core::vwire m4 $middle $y_sae $y_strap 0.2
 
     set y [draw_sense_logic $y_rail2 $y_strap]
 
@@ -445,6 +450,12 @@ proc draw_sense_amp {} {
     core::pin vss m1 0.1 $y_rail2 6
     core::frame $width 0 $y
     return $y
+}
+
+# Metal3 landing of minimum area under a Metal4 via
+proc sae_drop {y} {
+    core::via 3 $::middle $y
+    core::rect m3 [expr {$::middle - 0.19}] [expr {$y - 0.19}] [expr {$::middle + 0.19}] [expr {$y + 0.19}]
 }
 
 # x on the left half, or its mirror image
@@ -587,7 +598,8 @@ proc draw_sense_logic {y_top y_sae} {
     }
     core::hwire m1 [expr {$x_a(left) - 0.13}] [expr {$x_a(right) + 0.13}] $y0
     core::strap $middle $y0 h
-    core::vwire m3 $middle $y_sae $y0 0.2
+    sae_drop $y0
+    core::vwire m4 $middle $y_sae $y0 0.2
     edge_supply $y_n $y_rail4 $y_p $y_rail3
     rail $y_rail4 p
     core::hwire m3 $middle $x_vss_strap $y_rail4 0.2

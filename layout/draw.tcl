@@ -97,10 +97,10 @@ proc core::via {kind x y {direction horz}} {
     core::area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     set saved [units]
     units internal
-    if {$kind == 1} {
-        sg13g2::via1_draw $direction
-    } else {
-        sg13g2::via2_draw
+    switch $kind {
+        1 { sg13g2::via1_draw $direction }
+        2 { sg13g2::via2_draw }
+        3 { sg13g2::via3_draw }
     }
     units {*}$saved
 }
