@@ -34,13 +34,14 @@ proc draw_bitcell {} {
     set x_bl 0.255
     set x_gate [expr {$x_bl + $access_reach + 0.18 + $pull_down_l / 2.0}]
     set x_source [expr {$x_gate + $pull_down_pitch}]
+    set x_line [expr {$x_gate - $pull_down_l / 2.0 + 0.065}]
     set x_well [expr {$x_bl + $n_half + 0.31}]
     set x_up [expr {$x_well + 0.31 + $p_half}]
-    set width [core::snap [expr {ceil((2 * ($x_up + $pull_up_reach) + 0.18) / 0.05 - 1e-6) * 0.05}]]
+    set width [core::snap [expr {ceil(max(2 * ($x_up + $pull_up_reach) + 0.18, 2 * $x_source + 0.34) / 0.05 - 1e-6) * 0.05}]]
     set middle [expr {$width / 2.0}]
     # wordline and gate contacts, each 0.14 um off the channel it sits beside
     set x_word [expr {$x_bl + $access_w / 2.0 + 0.22}]
-    set x_pad [expr {$x_gate + 0.085}]
+    set x_pad [expr {$x_line + 0.085}]
     set x_far_pad [expr {$width - $x_up + $pull_up_w / 2.0 + 0.22}]
 
     # rows: NMOS strip, qb branch, pull-up drains, q branch, wordline, bitline contacts
@@ -80,19 +81,19 @@ proc draw_bitcell {} {
     core::rect ndiff [expr {$x_source + 0.08}] [expr {$y_n - $pull_down_w / 2.0}] \
         [expr {$width - $x_source - 0.08}] [expr {$y_n + $pull_down_w / 2.0}]
 
-    # left inverter gate (qb): contact above the NMOS strip, joined to the pull-up at its foot
-    set half_l [expr {$pull_down_l / 2.0}]
-    core::rect poly [expr {$x_gate - $half_l}] $y_n [expr {$x_gate + $half_l}] [expr {$y_band + 0.2}]
-    core::rect poly [expr {$x_gate - $half_l}] $y_band $x_up [expr {$y_band + 0.2}]
-    core::rect poly [expr {$x_gate - $half_l}] [expr {$y_qb - 0.15}] [expr {$x_pad + 0.15}] [expr {$y_qb + 0.15}]
+    # left inverter gate (qb): a minimum line from the pull-down gate's inner edge, contacted above
+    # the NMOS strip and joined to the pull-up at its foot
+    core::rect poly [expr {$x_line - 0.065}] $y_n [expr {$x_line + 0.065}] [expr {$y_band + 0.2}]
+    core::rect poly [expr {$x_line - 0.065}] $y_band $x_up [expr {$y_band + 0.2}]
+    core::rect poly [expr {$x_line - 0.065}] [expr {$y_qb - 0.15}] [expr {$x_pad + 0.15}] [expr {$y_qb + 0.15}]
     core::rect pc [expr {$x_pad - 0.08}] [expr {$y_qb - 0.08}] [expr {$x_pad + 0.08}] [expr {$y_qb + 0.08}]
     core::rect m1 [expr {$x_pad - 0.13}] [expr {$y_qb - 0.08}] [expr {$x_pad + 0.13}] [expr {$y_qb + 0.08}]
 
     # right inverter gate (q): contact on the pull-up's outer side, which also joins the pull-down
-    set x_right [expr {$width - $x_gate}]
-    core::rect poly [expr {$x_right - $half_l}] $y_n [expr {$x_right + $half_l}] $y_q
+    set x_right [expr {$width - $x_line}]
+    core::rect poly [expr {$x_right - 0.065}] $y_n [expr {$x_right + 0.065}] $y_q
     core::polycontact $x_far_pad $y_q
-    core::rect poly [expr {$x_far_pad - 0.15}] [expr {min($y_band, $y_q - 0.15)}] [expr {$x_right + $half_l}] [expr {$y_q + 0.15}]
+    core::rect poly [expr {$x_far_pad - 0.15}] [expr {min($y_band, $y_q - 0.15)}] [expr {$x_right + 0.065}] [expr {$y_q + 0.15}]
 
     # storage nodes: each runs from its NMOS contact up to its pull-up drain, and q climbs over
     # its own pull-up to reach the far gate above the drains
@@ -116,8 +117,8 @@ proc draw_bitcell {} {
     foreach x [list $x_up [expr {$width - $x_up}]] {
         core::vwire m1 $x [expr {$y_up + $pull_up_pitch}] $height
     }
-    # the substrate tap keeps its pSD 0.3 um clear of the pull-down gates
-    set x_tap [expr {$x_gate + $pull_down_l / 2.0 + 0.3 + 0.03 + 0.07}]
+    # the substrate tap keeps its pSD 0.3 um clear of the pull-down gates, and at least 0.6 um long
+    set x_tap [expr {min($x_gate + $pull_down_l / 2.0 + 0.3 + 0.03 + 0.07, $middle - 0.3)}]
     core::tap p $x_tap [expr {$width - $x_tap}] 0
     set ::substrate_tap_x $x_tap
     core::rect nwell $x_well [expr {$y_up - $pull_up_end - 0.31}] [expr {$width - $x_well}] [expr {$height + 0.15 + 0.24}]
