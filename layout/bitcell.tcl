@@ -37,7 +37,8 @@ proc draw_bitcell {} {
     set x_line [expr {$x_gate - $pull_down_l / 2.0 + 0.065}]
     set x_well [expr {$x_bl + $n_half + 0.31}]
     set x_up [expr {$x_well + 0.31 + $p_half}]
-    set width [core::snap [expr {ceil(max(2 * ($x_up + $pull_up_reach) + 0.18, 2 * $x_source + 0.34) / 0.05 - 1e-6) * 0.05}]]
+    set width [core::snap [expr {ceil(max(2 * ($x_up + $pull_up_reach) + 0.18, \
+        2 * $x_source + 0.34) / 0.05 - 1e-6) * 0.05}]]
     set middle [expr {$width / 2.0}]
     # wordline and gate contacts, each 0.14 um off the channel it sits beside
     set x_word [expr {$x_bl + $access_w / 2.0 + 0.22}]
@@ -54,8 +55,8 @@ proc draw_bitcell {} {
     set y_band [expr {$y_up - $pull_up_l / 2.0}]
     set y_wl [expr {$y_q + 0.48}]
     set ::wordline_y $y_wl
-    # The pull-up's pSD must stop 0.19 um short of the vdd edge: closer, Magic's output bridges it
-    # to the mirrored row's across the n-well tap and leaves slivers narrower than pSD.a.
+    # Keep the pull-up's pSD at least 0.19 um from the vdd edge. Closer, Magic's pSD output
+    # bridges it to the mirrored row's across the n-well tap and leaves slivers under pSD.a.
     set height [core::snap [expr {ceil(max($y_bl + 0.15 + 0.28, $y_up + $pull_up_end + 0.36, \
         $y_up + $pull_up_end + 0.18 + 0.2) / 0.01 - 1e-6) * 0.01}]]
 
@@ -73,8 +74,10 @@ proc draw_bitcell {} {
         # the pull-down's own drain contact would crowd the access contact, so its drain
         # becomes plain diffusion out to the access device
         set x_drain [flip $mirror [expr {$x_gate - $pull_down_pitch}] $width]
-        core::clear ndiffc [expr {$x_drain - 0.08}] [expr {$y_n - $n_half}] [expr {$x_drain + 0.08}] [expr {$y_n + $n_half}]
-        core::clear m1 [expr {$x_drain - 0.13}] [expr {$y_n - $n_half}] [expr {$x_drain + 0.13}] [expr {$y_n + $n_half}]
+        core::clear ndiffc [expr {$x_drain - 0.08}] [expr {$y_n - $n_half}] \
+            [expr {$x_drain + 0.08}] [expr {$y_n + $n_half}]
+        core::clear m1 [expr {$x_drain - 0.13}] [expr {$y_n - $n_half}] \
+            [expr {$x_drain + 0.13}] [expr {$y_n + $n_half}]
         core::rect ndiff [flip $mirror [expr {$x_bl + 0.08}] $width] [expr {$y_n - $pull_down_w / 2.0}] \
             [flip $mirror [expr {$x_gate - $pull_down_l / 2.0}] $width] [expr {$y_n + $pull_down_w / 2.0}]
     }
@@ -85,7 +88,8 @@ proc draw_bitcell {} {
     # the NMOS strip and joined to the pull-up at its foot
     core::rect poly [expr {$x_line - 0.065}] $y_n [expr {$x_line + 0.065}] [expr {$y_band + 0.2}]
     core::rect poly [expr {$x_line - 0.065}] $y_band $x_up [expr {$y_band + 0.2}]
-    core::rect poly [expr {$x_line - 0.065}] [expr {$y_qb - 0.15}] [expr {$x_pad + 0.15}] [expr {$y_qb + 0.15}]
+    core::rect poly [expr {$x_line - 0.065}] [expr {$y_qb - 0.15}] \
+        [expr {$x_pad + 0.15}] [expr {$y_qb + 0.15}]
     core::rect pc [expr {$x_pad - 0.08}] [expr {$y_qb - 0.08}] [expr {$x_pad + 0.08}] [expr {$y_qb + 0.08}]
     core::rect m1 [expr {$x_pad - 0.13}] [expr {$y_qb - 0.08}] [expr {$x_pad + 0.13}] [expr {$y_qb + 0.08}]
 
@@ -93,7 +97,8 @@ proc draw_bitcell {} {
     set x_right [expr {$width - $x_line}]
     core::rect poly [expr {$x_right - 0.065}] $y_n [expr {$x_right + 0.065}] $y_q
     core::polycontact $x_far_pad $y_q
-    core::rect poly [expr {$x_far_pad - 0.15}] [expr {min($y_band, $y_q - 0.15)}] [expr {$x_right + 0.065}] [expr {$y_q + 0.15}]
+    core::rect poly [expr {$x_far_pad - 0.15}] [expr {min($y_band, $y_q - 0.15)}] \
+        [expr {$x_right + 0.065}] [expr {$y_q + 0.15}]
 
     # storage nodes: each runs from its NMOS contact up to its pull-up drain, and q climbs over
     # its own pull-up to reach the far gate above the drains
@@ -121,7 +126,8 @@ proc draw_bitcell {} {
     set x_tap [expr {min($x_gate + $pull_down_l / 2.0 + 0.3 + 0.03 + 0.07, $middle - 0.3)}]
     core::tap p $x_tap [expr {$width - $x_tap}] 0
     set ::substrate_tap_x $x_tap
-    core::rect nwell $x_well [expr {$y_up - $pull_up_end - 0.31}] [expr {$width - $x_well}] [expr {$height + 0.15 + 0.24}]
+    core::rect nwell $x_well [expr {$y_up - $pull_up_end - 0.31}] \
+        [expr {$width - $x_well}] [expr {$height + 0.15 + 0.24}]
     core::tap n [expr {$x_well + 0.24 + 0.07}] [expr {$width - $x_well - 0.24 - 0.07}] $height
 
     # bitlines and vssa
@@ -142,6 +148,7 @@ proc draw_bitcell {} {
         core::via 2 $x $y
         core::rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
     }
+    # fill the Metal1 notch between the vdd strap's via and the pull-up's source
     core::rect m1 [expr {$x_strap - 0.15}] [expr {$height - 0.15}] [expr {$x_up + 0.08}] $height
 
     # ports

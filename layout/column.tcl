@@ -304,8 +304,8 @@ proc draw_sense_amp {} {
     core::strap $x_vdd_strap $y_rail1
     tab vdd $y_rail1
 
-    # loads: A, B, B, A with A = MPLDL (drain sa, gate sab) and B = MPLDR, every source above its
-    # drain; the sources reach the vdd rail on one Metal2 track down the middle
+    # loads A, B, B, A with A = MPLDL (drain sa, gate sab) and B = MPLDR, every source above its
+    # drain and tied to the vdd rail on one Metal2 track down the middle
     set finger_a [pmos MPLDL topc 1]
     set finger_b [pmos MPLDR topc 1]
     set step [core::pitch $finger_a 90]
@@ -338,10 +338,9 @@ proc draw_sense_amp {} {
             [expr {$middle + $away * 0.3}] [expr {$y + $step + 0.15}]
         incr k
     }
-    set y_lower [expr {$drain + $step}]
-    set step_load $step
+    set y_load_source [expr {$drain + 2 * $step}]
     core::via 1 $middle $y_rail1
-    core::vwire m2 $middle [expr {$y_lower + $step}] $y_rail1 0.2
+    core::vwire m2 $middle $y_load_source $y_rail1 0.2
     set well_bottom [expr {$drain - 0.15 - 0.31}]
     core::rect nwell 0 $well_bottom $width [expr {-0.15 - 0.24}]
 
@@ -373,11 +372,10 @@ proc draw_sense_amp {} {
                 set ends [list $x_sab $drain $x_sa $y]
             }
             dummy {
-                # Gate, drain and source on one supply, dropped as a shorted device. On tail,
-                # Magic gave such a device the whole tail diffusion as its source area, and the
-                # dummies' own diffusion loaded tail as well. The upper dummy goes to vdd, the
-                # lower one to vss; the upper one's gate contact is on the left and the lower
-                # one's on the right, to keep sa and sab even.
+                # Gate, drain and source go to a supply, and LVS drops the device as shorted. On
+                # tail, Magic gave such a device the whole tail diffusion as its source area. The
+                # upper dummy is tied to vdd and the lower one to vss. The upper one's gate contact
+                # is on the left and the lower one's on the right, to keep sa and sab even.
                 set turn [expr {$k == 0 ? 270 : 90}]
                 set x_gate [expr {$k == 0 ? $middle - $reach : $middle + $reach}]
                 core::place $finger_a $middle $y $turn
@@ -386,7 +384,7 @@ proc draw_sense_amp {} {
                 core::hwire m1 $x_gate $middle $source
                 if {$k == 0} {
                     core::via 1 $middle $drain vert
-                    core::vwire m2 $middle $drain [expr {$y_lower + $step_load}] 0.2
+                    core::vwire m2 $middle $drain $y_load_source 0.2
                 }
                 set ends {}
             }
@@ -433,8 +431,7 @@ proc draw_sense_amp {} {
 
     core::vwire m2 $x_sa $y_jog [expr {$y_rail2 - 0.42}] 0.2
     core::vwire m2 $x_sab $y_jog [expr {$y_rail2 - 0.42}] 0.2
-    # sae runs down the latch on Metal4, which halves its coupling to the vdd and tail tracks on
-    # Metal2 below it
+    # sae runs down the latch on Metal4, clear of the vdd and tail tracks on Metal2
     foreach y [list $y_sae $y_strap] {
         sae_drop $y
     }
