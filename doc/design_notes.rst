@@ -347,3 +347,57 @@ every cell and output latch by ``.ic`` in the read bench's pattern; the sf
 deck of that run then resolved every cell at its operating point and ran
 past 40 ns with no step failure. The controller writes the whole array
 before its first read, so the pattern does not reach any figure.
+
+Pull-up pSD bridged across the n-well tap
+-----------------------------------------
+
+The first column built from the cell with the long access and pull-up
+devices failed pSD.a at every shared vdd edge, although the cell alone
+passed. Magic's pSD output closes gaps under 0.37 um, so the pull-up pSD of
+two mirrored rows, 0.36 um apart, was joined across the n-well tap and then
+cut back by the tap's nSD, which left slivers narrower than 0.31 um beside
+the tap. The cell height went from 3.88 um to 3.90 um, which keeps the
+pull-up pSD 0.2 um from the vdd edge.
+
+Substrate tap against the pull-down gates
+-----------------------------------------
+
+With the NMOS strip centred 0.51 um above the vss edge, a substrate tap
+across the cell broke pSD.j (pSD 0.3 um from an NFET gate), Cnt.f and Gat.d at both
+pull-down gates. The tap now lies between the two pull-down gates only and
+is 0.61 um long. The write driver's tap, which meets the top row's vss edge,
+takes the same span.
+
+Tail dummy carried the whole tail diffusion
+-------------------------------------------
+
+In the extraction of the first drawn column one input-pair dummy had
+as = 3.016 pm2 and ps = 29.12 um, and the other as = 0. Both dummies had gate, drain and source on tail. For a device whose source and drain are
+one node, Magic writes one terminal with no area of its own, and ext2spice
+then gives that terminal the node's whole diffusion, so every tail device's
+diffusion was counted a second time. The dummies' own diffusion, about
+1.9 pm2, also loaded tail. The extractor's rule is fixed, and it was the
+drawing that put a shorted device on a switching net, so the dummies were
+moved off tail. The upper one is tied to vdd and the lower one to vss, and
+LVS still drops them as shorted.
+Every tail device now reads its drawn area (0.476 pm2 and 3.48 um on each
+side of an input finger), and the extracted wiring capacitance of tail fell
+from 3.50 fF to 2.58 fF. Each dummy now carries its supply's whole
+n-diffusion instead (13.8 pm2 on vdd, 10.2 pm2 on vss), which moves no
+charge because both of its junction's nodes are supplies.
+
+Layout fault no longer caught with the widths swapped
+-----------------------------------------------------
+
+With the 0.15/2.5 um access device the read SNM hardly depends on the cell
+ratio. The layout fault of the first cell, pull-down and access widths
+swapped, left the extracted cell at 182 mV mean minus 3 sigma at fs, and a
+cross-coupling branch landed on the wrong storage node gave 0 mV in every
+sample, which signoff rejects as a row with no spread rather than counting
+it as caught. The layout fault now enters the pull-down with the access
+device's sizes (0.15/2.5 um), which brings the cell ratio to one and gives
+35.9 mV mean minus 3 sigma at fs over 40 samples, also on the extracted
+cell. The cell script keeps its
+topology for a pull-down that long: the inverter gate lines are drawn at
+minimum width from the pull-down gate's inner edge, and the cell widens
+with the pull-down.

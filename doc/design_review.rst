@@ -201,8 +201,10 @@ names the test or run that covers it. A run named as pending is listed in
      - Once the bitcell is drawn, snm runs on its extraction, so the
        schematic ratio-swap fault no longer moves it.
      - high
-     - The ratio swap is a patch of the layout script that draws the
-       bitcell, caught by ``snm`` on the extraction at ff.
+     - The layout fault is a patch of the script that draws the bitcell.
+       Since the access device became 0.15/2.5 um it enters the pull-down
+       with the access device's sizes, which brings the cell ratio to one,
+       caught by ``snm`` on the extraction at fs.
      - ``[[fault]]`` of ``signoff/bitcell.toml`` on ``snm``
    * - 17
      - Five screen runs of 170 cycles, six read runs and the statistical
