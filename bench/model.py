@@ -16,6 +16,18 @@ PERIOD = 10.0
 EDGE = 0.05
 DEFAULT_CODE = 5
 
+# wordline levels (fractions of vdd) of the model's wordline and read-current tables, as in the model
+LEVELS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99]
+
+# bitline levels (fractions of vdd) at which the discharging bitline's current is taken
+BITLINE_LEVELS = [0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1]
+
+# differentials (mV) put on the sense amplifier beyond its offset to time its regeneration
+RESOLVE_MV = [100, 30, 10, 3]
+
+# codes whose differential at SAE gives the slope of the bitline law
+SLOPE_CODES = (2, 4)
+
 # the first access of every transient is launched with EN, 4 ns ahead of its edge, because the
 # delay-line bias starts on EN and needs 3 ns at ss
 EN_RISE = 1.0
@@ -80,6 +92,7 @@ class Bench:
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
         self.cells = self.netlist.read_text()
+        self.cpu = {}
         # the extracted column is flat, so its sense amplifier's nets are xsense_*
         self.flat = "xsense_hold_q" in self.cells
         self.wire = self.column_wire()
@@ -98,6 +111,33 @@ class Bench:
                 caps[net] = caps.get(net, 0.0) + float(value)
         return caps
 
+    def access_gates(self, columns):
+        """The bitcell's devices gated by its wordline, as (width um, length um, fingers), each widened to
+        the given number of columns."""
+        body = re.search(r"(?ims)^\.subckt\s+bitcell\s+(.*?)$(.*?)^\.ends", self.cells)
+        if not body:
+            raise BenchError(f"{self.netlist} holds no bitcell")
+        ports = body[1].split()
+        if len(ports) < 3:
+            raise BenchError(f"the bitcell in {self.netlist} has no wordline port")
+        wordline = ports[2].lower()
+        text = re.sub(r"\n\+", " ", body[2])
+        gates = []
+        for line in text.splitlines():
+            fields = line.split()
+            if len(fields) < 6 or not fields[0].lower().startswith("x") or "sg13_lv_nmos" not in (f.lower() for f in fields):
+                continue
+            if fields[2].lower() != wordline:
+                continue
+            values = {key.lower(): float(number) for key, number in re.findall(r"(?i)\b(ng|m)=([\d.]+)\b", line)}
+            for key, number, unit in re.findall(r"(?i)\b([wl])=([\d.e+-]+)(u?)", line):
+                values[key.lower()] = float(number) * (1 if unit else 1e6)
+            fingers = int(round(values.get("ng", 1))) * int(round(values.get("m", 1)))
+            gates.append((columns * values["w"] * values.get("m", 1), values["l"], columns * fingers))
+        if not gates:
+            raise BenchError(f"no device of the bitcell in {self.netlist} is gated by {wordline}")
+        return gates
+
     def deck(self, title, body, includes=()):
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}", f".include {STDCELLS}"]
         lines += [f".include {ROOT / 'spice' / name}" for name in includes]
@@ -107,8 +147,10 @@ class Bench:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+        self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         output = log.read_text(errors="replace")
         if done.returncode != 0:
             raise BenchError(f"ngspice stopped with exit code {done.returncode} on {name}.sp; see {log}")
@@ -121,8 +163,36 @@ class Bench:
         return values
 
     def column_currents(self):
-        """Read current of one cell holding 0 and then 1 with the bitlines held at vdd, and the charge that
-        a 50 mV step takes from each bitline with every wordline low."""
+        """Read current of one cell holding 0 and then 1 with the bitlines held at vdd, at each wordline level, and
+        the charge that a 50 mV step takes from each bitline with every wordline low. A lone bitcell beside the
+        column gives the current against the level of the bitline that it discharges."""
+        plateau = 0.3
+        wordline = ["0 0", "6n 0"]
+        for index, level in enumerate(LEVELS + [1.0]):
+            time = 6 + index * plateau
+            wordline += [f"{time + 0.02:g}n {{{level:g}*vdd}}", f"{time + plateau:g}n {{{level:g}*vdd}}"]
+        full = 6 + len(LEVELS) * plateau
+        stop = full + 0.7
+
+        # only the bitline on the side that reads is stepped down, so the cell is never written
+        def bitline(side):
+            points = ["0 {vdd}", "1n {vdd}"]
+            for index, level in enumerate(BITLINE_LEVELS):
+                time = 1 + index * plateau
+                drop = f"{{vdd - {side}*{1 - level:g}*vdd}}"
+                points += [f"{time + 0.02:g}n {drop}", f"{time + plateau:g}n {drop}"]
+            return "pwl(" + " ".join(points) + ")"
+
+        measures = {0: [], 1: []}
+        for held, suffix in ((0, ""), (1, "b")):
+            stairs = [(f"wl{index}", f"vbl{suffix}", 6 + (index + 1) * plateau) for index in range(len(LEVELS))]
+            stairs += [(f"bl{index}", f"valone{suffix}", 1 + (index + 1) * plateau) for index in range(len(BITLINE_LEVELS))]
+            stairs += [("alone", f"valone{suffix}", 1)]
+            for name, source, time in stairs:
+                measures[held] += [f"meas tran at_{name}_{held} avg i({source}) from={time - 0.1:g}n to={time:g}n",
+                                   f"let at_{name}_{held}_ua = -at_{name}_{held} * 1e6",
+                                   f'echo "read{held}_{name}_ua = $&at_{name}_{held}_ua"']
+
         body = f"""
 .param held=0
 .csparam step=0.05
@@ -143,26 +213,33 @@ xd d d_src vdrv 0 sg13g2_buf_2
 vsae sae_src 0 0
 xsae sae sae_src vdrv 0 sg13g2_buf_4
 
-* row 0 selected from 6 ns
-vwl wl_src 0 pwl(0 0 6n 0 6.05n {{vdd}})
-xwl wl0 wl_src vdrv 0 sg13g2_buf_2
+* row 0 selected in a stair from 6 ns, full from {full:g} ns
+vwl wl0 0 pwl({" ".join(wordline)})
 xcol bl blb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen d sae q vdd 0 0 column
 cq q 0 10f
 
-.ic v(xcol.q0)={{held*vdd}} v(xcol.qb0)={{vdd-held*vdd}}
+* The lone cell reads from the start, its reading bitline stepped towards the rail from 1 ns. In the
+* column the sense amplifier's drain node lags the bitline below about 0.7 vdd and would feed it.
+valone abl 0 {bitline("(1-held)")}
+valoneb ablb 0 {bitline("held")}
+valonewl awl 0 {{vdd}}
+xalone abl ablb awl aq aqb vdd 0 0 bitcell
+
+.ic v(xcol.q0)={{held*vdd}} v(xcol.qb0)={{vdd-held*vdd}} v(aq)={{held*vdd}} v(aqb)={{vdd-held*vdd}}
 {cell_states('xcol', lambda row: row % 2, range(1, 16))}
 .ic v(xcol.{self.sense_node('hold_q')})=0 v(xcol.{self.sense_node('hold_qn')})={{vdd}}
 .option reltol=1e-4
-.save i(vbl) i(vblb) v(xcol.q0) v(xcol.qb0)
+.save i(vbl) i(vblb) i(valone) i(valoneb) v(xcol.q0) v(xcol.qb0) v(aq) v(aqb)
 
 .control
-tran 10p 8n 0 50p
+tran 10p {stop:g}n 0 50p
 meas tran bl_leak avg i(vbl) from=0.3n to=0.5n
 meas tran bl_charge integ i(vbl) from=0.5n to=2n
 meas tran blb_leak avg i(vblb) from=2.8n to=3n
 meas tran blb_charge integ i(vblb) from=3n to=4.5n
-meas tran read0 avg i(vbl) from=7.5n to=8n
-meas tran low0 find v(xcol.q0) at=8n
+meas tran read0 avg i(vbl) from={full + 0.5:g}n to={full + 0.7:g}n
+meas tran low0 find v(xcol.q0) at={stop:g}n
+meas tran alone0 find v(aq) at={stop:g}n
 let c_bl_ff = (bl_charge - bl_leak * 1.5n) / step * 1e15
 let c_blb_ff = (blb_charge - blb_leak * 1.5n) / step * 1e15
 let i_read0_ua = -read0 * 1e6
@@ -170,23 +247,42 @@ echo "c_bl_ff = $&c_bl_ff"
 echo "c_blb_ff = $&c_blb_ff"
 echo "i_read0_ua = $&i_read0_ua"
 echo "held0_low_v = $&low0"
+echo "alone0_low_v = $&alone0"
+{chr(10).join(measures[0])}
 destroy all
 
 alterparam held = 1
 reset
-tran 10p 8n 0 50p
-meas tran read1 avg i(vblb) from=7.5n to=8n
-meas tran low1 find v(xcol.qb0) at=8n
+tran 10p {stop:g}n 0 50p
+meas tran read1 avg i(vblb) from={full + 0.5:g}n to={full + 0.7:g}n
+meas tran low1 find v(xcol.qb0) at={stop:g}n
+meas tran alone1 find v(aqb) at={stop:g}n
 let i_read1_ua = -read1 * 1e6
 echo "i_read1_ua = $&i_read1_ua"
 echo "held1_low_v = $&low1"
+echo "alone1_low_v = $&alone1"
+{chr(10).join(measures[1])}
 .endc
 """
+        wanted = ["c_bl_ff", "c_blb_ff", "i_read0_ua", "i_read1_ua", "held0_low_v", "held1_low_v", "alone0_low_v",
+                  "alone1_low_v"]
+        wanted += [f"read{held}_{name}_ua" for held in (0, 1) for name in
+                   [f"wl{index}" for index in range(len(LEVELS))] + [f"bl{index}" for index in range(len(BITLINE_LEVELS))]
+                   + ["alone"]]
         return self.ngspice("column_currents", self.deck("column: read current of one cell, bitline charge", body),
-                            ["c_bl_ff", "c_blb_ff", "i_read0_ua", "i_read1_ua", "held0_low_v", "held1_low_v"])
+                            wanted)
 
     def sense_offset(self):
-        """Offset of the sense amplifier on a populated bitline, by bisection on the held bitline differential."""
+        """Offset of the sense amplifier on a populated bitline, by bisection on the held bitline differential,
+        and its SAE to Q at differentials beyond the offset."""
+        resolve = []
+        for index, extra in enumerate(RESOLVE_MV):
+            resolve += [f"let trial_dv = (low + high) / 2 + {extra * 1e-3:g}",
+                        "alterparam dv = $&trial_dv", "reset", "tran 10p 3.4n 0 50p",
+                        f"meas tran on{index} when v(sae)=vh rise=1",
+                        f"meas tran out{index} when v(q)=vh rise=1",
+                        f"let resolve{index} = (out{index} - on{index}) * 1e12",
+                        f'echo "resolve{index}_ps = $&resolve{index}"', "destroy all"]
         body = f"""
 .param dv=0
 .csparam vh={{vdd/2}}
@@ -214,7 +310,7 @@ cq q 0 10f
 {cell_states('xcol', lambda row: row % 2 == 0)}
 .ic v(xcol.{self.sense_node('hold_q')})=0 v(xcol.{self.sense_node('hold_qn')})={{vdd}}
 .option reltol=1e-4
-.save v(q)
+.save v(q) v(sae)
 
 .control
 let low = -0.06
@@ -244,9 +340,13 @@ if low_seen * high_seen > 0
   let offset = (low + high) / 2 * 1000
   echo "offset_mv = $&offset"
 end
+
+* SAE to Q for a rising Q at a few differentials beyond the offset
+{chr(10).join(resolve)}
 .endc
 """
-        return self.ngspice("sense_offset", self.deck("column: sense-amplifier offset, no mismatch", body), ["offset_mv"])
+        wanted = ["offset_mv"] + [f"resolve{index}_ps" for index in range(len(RESOLVE_MV))]
+        return self.ngspice("sense_offset", self.deck("column: sense-amplifier offset, no mismatch", body), wanted)
 
     def slice_timing(self):
         """CLK to wordline, CLK to SAE at every code and SAE to Q, on one column read through the periphery,
@@ -261,27 +361,41 @@ end
         others = 15
         loads = "\n".join(f"xsa{index} sbl sblb sae sq{index} vdd 0 sense_amp" for index in range(others))
         wire = {net: others * self.wire.get(net, 0.0) + 1e-18 for net in ("sae", "pre_n", "wen", "wl0", "wl1")}
+        gates = "\n".join(f"xwl{row}load{index} 0 wl{row} 0 0 sg13_lv_nmos w={width:g}u l={length:g}u ng={fingers} m=1"
+                          for row in (0, 1) for index, (width, length, fingers) in enumerate(self.access_gates(others)))
 
         measures = []
         for read, code in enumerate(SLICE_CODES):
             edge = PERIOD / 2 + read * PERIOD
+            late = min(edge + PERIOD / 2, stop)
             measures += [
                 f"meas tran t_clk{read} when v(clk)=vh rise=1 from={edge - 1:g}n to={edge + 1:g}n",
-                f"meas tran t_sae{read} when v(sae)=vh rise=1 from={edge:g}n to={min(edge + PERIOD / 2, stop):g}n",
-                f"meas tran t_wl{read} when v(wl{read % 2})=vh rise=1 from={edge:g}n to={min(edge + PERIOD / 2, stop):g}n",
+                f"meas tran t_sae{read} when v(sae)=vh rise=1 from={edge:g}n to={late:g}n",
+                f"meas tran bl_at{read} find v(bl) when v(sae)=vh rise=1 from={edge:g}n to={late:g}n",
+                f"meas tran blb_at{read} find v(blb) when v(sae)=vh rise=1 from={edge:g}n to={late:g}n",
                 f"let delay{read}_ps = (t_sae{read} - t_clk{read}) * 1e12",
-                f"let wordline{read}_ps = (t_wl{read} - t_clk{read}) * 1e12",
+                f"let differential{read}_mv = (bl_at{read} - blb_at{read}) * 1e3",
                 f'echo "read{read}_code{code}_sae_ps = $&delay{read}_ps"',
-                f'echo "read{read}_wl_ps = $&wordline{read}_ps"',
+                f'echo "read{read}_code{code}_dv_mv = $&differential{read}_mv"',
             ]
+            # the wordline's rise is taken where it is whole, on the first two reads; at the low codes
+            # SAE takes WLEN down before the wordline is up
             if read < 2:
+                for index in range(len(LEVELS)):
+                    measures += [
+                        f"meas tran t_level{read}_{index} when v(wl{read % 2})=level{index} rise=1 from={edge:g}n to={late:g}n",
+                        f"let level{read}_{index}_ps = (t_level{read}_{index} - t_clk{read}) * 1e12",
+                        f'echo "read{read}_level{index}_ps = $&level{read}_{index}_ps"',
+                    ]
                 measures += [
                     f"meas tran t_q{read} when v(q)=vh cross=1 from={edge:g}n to={edge + PERIOD:g}n",
                     f"let output{read}_ps = (t_q{read} - t_sae{read}) * 1e12",
                     f'echo "read{read}_out_ps = $&output{read}_ps"',
                 ]
+        levels = "\n".join(f".csparam level{index}={{{level:g}*vdd}}" for index, level in enumerate(LEVELS))
         body = f"""
 .csparam vh={{vdd/2}}
+{levels}
 vdd vdd 0 {{vdd}}
 vdrv vdrv 0 {{vdd}}
 
@@ -341,8 +455,7 @@ rsbl vdd sbl 1k
 rsblb vdd sblb 1k
 rsblbdown sblb 0 20k
 {loads}
-xwl0load 0 wl0 0 0 sg13_lv_nmos w=6u l=0.13u ng=30 m=1
-xwl1load 0 wl1 0 0 sg13_lv_nmos w=6u l=0.13u ng=30 m=1
+{gates}
 xpreload vdd pre_n vdd vdd sg13_lv_pmos w=18u l=0.13u ng=45 m=1
 xwenload 0 wen 0 0 sg13_lv_nmos w=30u l=0.13u ng=30 m=1
 csaewire sae 0 {wire['sae']:.4g}
@@ -351,7 +464,7 @@ cwenwire wen 0 {wire['wen']:.4g}
 cwl0wire wl0 0 {wire['wl0']:.4g}
 cwl1wire wl1 0 {wire['wl1']:.4g}
 
-.save v(clk) v(sae) v(wl0) v(wl1) v(q)
+.save v(clk) v(sae) v(wl0) v(wl1) v(q) v(bl) v(blb)
 .option reltol=1e-4
 
 .control
@@ -359,8 +472,9 @@ tran 20p {stop:g}n 0 1n
 {chr(10).join(measures)}
 .endc
 """
-        wanted = [f"read{read}_code{code}_sae_ps" for read, code in enumerate(SLICE_CODES)]
-        wanted += [f"read{read}_wl_ps" for read in range(reads)] + ["read0_out_ps", "read1_out_ps"]
+        wanted = [f"read{read}_code{code}_{name}" for read, code in enumerate(SLICE_CODES) for name in ("sae_ps", "dv_mv")]
+        wanted += [f"read{read}_level{index}_ps" for read in range(2) for index in range(len(LEVELS))]
+        wanted += ["read0_out_ps", "read1_out_ps"]
         return self.ngspice("slice_timing", self.deck("one column read through the periphery, every code", body,
                                                        ["delay_line.spice"]), wanted)
 
@@ -444,33 +558,25 @@ tran 20p {stop:g}n 0 1n
                                                     ["decoder.spice", "delay_line.spice", "sram16x16.spice"]),
                             ["transistor_access_ps", "transistor_errors", f"transistor_read{cycles - 1}_sae_ps"])
 
-    def model_read(self, parameters):
-        """The model in Icarus with the measured parameters, on the macro read's sequence."""
-        params = self.folder / "model.params"
-        sequence = self.folder / "model.sequence"
-        lines = [f"t_wl_ns {parameters['t_wl_ns']:.6g}",
-                 "t_sae_ns " + " ".join(f"{delay:.6g}" for delay in parameters["t_sae_ns"]),
-                 f"t_out_ns {parameters['t_out_ns']:.6g}",
-                 f"c_bl_ff {parameters['c_bl_ff']:.6g}",
-                 f"i_read_ua {parameters['i_read_ua'][0]:.6g} {parameters['i_read_ua'][1]:.6g}",
-                 f"offset_mv {parameters['offset_mv']:.6g}"]
-        lines += [f"word {row} {power_up_word(row):04x}" for row in range(16)]
+    def model_read(self, name, parameters, words, accesses):
+        """The model in Icarus with the measured parameters: rows start with words, and each access is
+        (write, row, data, expected word, code)."""
+        params = self.folder / f"{name}.params"
+        sequence = self.folder / f"{name}.sequence"
+        log = self.folder / f"{name}.log"
+        lines = [f"{key} " + " ".join(f"{value:.6g}" for value in values) for key, values in parameters.items()]
+        lines += [f"word {row} {word:04x}" for row, word in enumerate(words)]
         params.write_text("\n".join(lines) + "\n")
-        memory = {row: power_up_word(row) for row in range(16)}
-        accesses = []
-        for write, row, data in MACRO_CYCLES:
-            if write:
-                memory[row] = data
-            accesses.append(f"{write} {row:x} {data:04x} {memory[row]:04x}")
-        sequence.write_text("\n".join(accesses) + "\n")
+        sequence.write_text("".join(f"{write} {row:x} {data:04x} {expected:04x} {code}\n"
+                                    for write, row, data, expected, code in accesses))
 
         compiled = self.folder / "model.vvp"
-        log = self.folder / "model.log"
+        commands = [["vvp", "-n", str(compiled), f"+params={params}", f"+sequence={sequence}", f"+en_rise={EN_RISE}"]]
+        if not compiled.exists():
+            commands.insert(0, ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "model_read_tb", "-o",
+                                str(compiled), str(MODEL), str(READ_BENCH)])
         with open(log, "w") as out:
-            for command in (["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "model_read_tb", "-o", str(compiled),
-                             str(MODEL), str(READ_BENCH)],
-                            ["vvp", "-n", str(compiled), f"+params={params}", f"+sequence={sequence}",
-                             f"+code={DEFAULT_CODE}", f"+en_rise={EN_RISE}"]):
+            for command in commands:
                 out.write("$ " + " ".join(command) + "\n")
                 out.flush()
                 done = subprocess.run(command, cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
@@ -480,7 +586,18 @@ tran 20p {stop:g}n 0 1n
         values = {key.lower(): float(value) for key, value in FIGURE.findall(output)}
         if "model_access_ns" not in values or "model_errors" not in values:
             raise BenchError(f"the model gave no access time; see {log}")
+        if values["model_errors"] != 0:
+            raise BenchError(f"the model read {values['model_errors']:.0f} words wrong; see {log}")
         return values
+
+
+def regeneration(resolve_ps):
+    """Least-squares slope of SAE to Q against the log of the differential beyond the offset (ns)."""
+    points = [(math.log(extra), delay * 1e-3) for extra, delay in zip(RESOLVE_MV, resolve_ps)]
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / sum((x - mean_x) ** 2 for x, _ in points)
+    return -slope
 
 
 def main():
@@ -491,44 +608,91 @@ def main():
     macro = bench.macro_read()
 
     # a cell that flipped under its own read would make its current meaningless
-    for side in ("held0_low_v", "held1_low_v"):
+    for side in ("held0_low_v", "held1_low_v", "alone0_low_v", "alone1_low_v"):
         if not 0 <= column[side] < 0.5 * bench.vdd:
             raise BenchError(f"the cell read for its current did not hold its value ({side} = {column[side]:.3f} V)")
     if macro["transistor_errors"] != 0:
         raise BenchError(f"the transistor macro read {macro['transistor_errors']:.0f} bits wrong")
 
+    # wordline and read-current tables, each the mean of both reads or both sides
+    currents = (column["i_read0_ua"], column["i_read1_ua"])
+    wordline = [sum(timing[f"read{read}_level{index}_ps"] for read in (0, 1)) / 2e3 for index in range(len(LEVELS))]
+    shape = [sum(column[f"read{held}_wl{index}_ua"] / currents[held] for held in (0, 1)) / 2
+             for index in range(len(LEVELS))]
+    bitline = [sum(column[f"read{held}_bl{index}_ua"] / column[f"read{held}_alone_ua"] for held in (0, 1)) / 2
+               for index in range(len(BITLINE_LEVELS))]
     delays = [0.0] * 8
     for read, code in enumerate(SLICE_CODES):
         delays[code] = timing[f"read{read}_code{code}_sae_ps"] * 1e-3
-    wordline = [timing[f"read{read}_wl_ps"] for read in range(len(SLICE_CODES))]
+    outputs = [(timing[f"read{read}_out_ps"] * 1e-3, SLICE_CODES[read]) for read in (0, 1)]
+    t_out, out_code = max(outputs)
+    tau = regeneration([offset[f"resolve{index}_ps"] for index in range(len(RESOLVE_MV))])
     parameters = {
-        "t_wl_ns": sum(wordline) / len(wordline) * 1e-3,
+        "vdd_v": [bench.vdd],
+        "wordline_ns": wordline,
+        "read_shape": shape,
+        "bitline_shape": bitline,
         "t_sae_ns": delays,
-        "t_out_ns": max(timing["read0_out_ps"], timing["read1_out_ps"]) * 1e-3,
-        "c_bl_ff": (column["c_bl_ff"] + column["c_blb_ff"]) / 2,
-        "i_read_ua": (column["i_read0_ua"], column["i_read1_ua"]),
-        "offset_mv": offset["offset_mv"],
+        "t_out_ns": [t_out, out_code],
+        "tau_ns": [tau],
+        "c_bl_ff": [(column["c_bl_ff"] + column["c_blb_ff"]) / 2],
+        "i_read_ua": list(currents),
+        "offset_mv": [offset["offset_mv"]],
     }
-    model = bench.model_read(parameters)
-    if model["model_errors"] != 0:
-        raise BenchError(f"the model read {model['model_errors']:.0f} words wrong on the transistor sequence")
+
+    # the macro read, on the transistor macro's own sequence and starting rows
+    memory = [power_up_word(row) for row in range(16)]
+    accesses = []
+    for write, row, data in MACRO_CYCLES:
+        if write:
+            memory[row] = data
+        accesses.append((write, row, data, memory[row], DEFAULT_CODE))
+    model = bench.model_read("model_access", parameters, [power_up_word(row) for row in range(16)], accesses)
+
+    # The slope: the slice's column holds 1 in its even rows and reads row 1 at both codes,
+    # so the model reads the same row of the same pattern.
+    reads = [SLICE_CODES.index(code) for code in SLOPE_CODES]
+    if len({read % 2 for read in reads}) != 1:
+        raise BenchError("the slope's two codes are read from different rows of the slice")
+    row = reads[0] % 2
+    slice_words = [0xFFFF if index % 2 == 0 else 0x0000 for index in range(16)]
+    probe = bench.model_read("model_slope", parameters, slice_words,
+                             [(0, row, 0, slice_words[row], code) for code in SLOPE_CODES])
+    transistor_dv = [abs(timing[f"read{read}_code{code}_dv_mv"]) for read, code in zip(reads, SLOPE_CODES)]
+    model_dv = [abs(probe[f"model_read{index}_dv_mv"]) for index in range(len(SLOPE_CODES))]
+    slope_transistor = transistor_dv[1] - transistor_dv[0]
+    slope_model = model_dv[1] - model_dv[0]
+    if slope_transistor <= 0:
+        raise BenchError(f"the slice's differential did not grow from code {SLOPE_CODES[0]} to code {SLOPE_CODES[1]}")
 
     transistor_ns = macro["transistor_access_ps"] * 1e-3
     error = 100 * abs(model["model_access_ns"] - transistor_ns) / transistor_ns
     print(f"model_access_ns = {model['model_access_ns']:.4f}")
     print(f"transistor_access_ns = {transistor_ns:.4f}")
     print(f"transistor_sae_ns = {macro[f'transistor_read{len(MACRO_CYCLES) - 1}_sae_ps'] * 1e-3:.4f}")
-    print(f"i_read0_ua = {column['i_read0_ua']:.4g}")
-    print(f"i_read1_ua = {column['i_read1_ua']:.4g}")
+    print(f"i_read_ua = {sum(currents) / 2:.4g}")
+    print(f"i_read0_ua = {currents[0]:.4g}")
+    print(f"i_read1_ua = {currents[1]:.4g}")
     print(f"offset_mv = {offset['offset_mv']:.4g}")
-    print(f"c_bl_ff = {parameters['c_bl_ff']:.4g}")
-    print(f"t_wl_ns = {parameters['t_wl_ns']:.4f}")
-    print(f"t_out_ns = {parameters['t_out_ns']:.4f}")
-    print(f"t_out_rise_ns = {timing['read0_out_ps'] * 1e-3:.4f}")
-    print(f"t_out_fall_ns = {timing['read1_out_ps'] * 1e-3:.4f}")
+    print(f"c_bl_ff = {parameters['c_bl_ff'][0]:.4g}")
+    print(f"t_wl_ns = {wordline[LEVELS.index(0.5)]:.4f}")
+    print(f"t_wl_rise_ns = {wordline[LEVELS.index(0.9)] - wordline[LEVELS.index(0.1)]:.4f}")
+    print(f"t_out_ns = {t_out:.4f}")
+    print(f"t_out_rise_ns = {outputs[0][0]:.4f}")
+    print(f"t_out_fall_ns = {outputs[1][0]:.4f}")
+    print(f"tau_ps = {tau * 1e3:.2f}")
     for code, delay in enumerate(delays):
         print(f"delay_c{code}_ns = {delay:.4f}")
+    for read, code in enumerate(SLICE_CODES):
+        print(f"transistor_dv_c{code}_mv = {timing[f'read{read}_code{code}_dv_mv']:.2f}")
+    for code, value in zip(SLOPE_CODES, model_dv):
+        print(f"model_dv_c{code}_mv = {value:.2f}")
+    print(f"slope_transistor_mv = {slope_transistor:.2f}")
+    print(f"slope_model_mv = {slope_model:.2f}")
+    print(f"slope_error_pct = {100 * abs(slope_model - slope_transistor) / slope_transistor:.3f}")
     print(f"error_pct = {error:.3f}")
+    for name, seconds in bench.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

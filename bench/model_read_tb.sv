@@ -27,29 +27,30 @@ module model_read_tb;
         previous = q;
     end
 
-    // the sequence file has one access a line: we, address, data and the word expected on Q (hex)
+    // the sequence file has one access a line: we, address, data and the word expected on Q (hex), and the code
     initial begin
         string path;
         integer file, count, cycles, errors, reads;
         logic [3:0]  address [$];
         logic [15:0] data [$], expected [$];
+        logic [2:0]  codes [$];
         logic        write [$];
         logic [15:0] word, wanted;
         logic [3:0]  row;
+        logic [2:0]  sense_code;
         logic        writing;
         real         launch, edge_time, worst, access;
 
         if (!$value$plusargs("sequence=%s", path))
             $fatal(1, "model_read_tb: no +sequence=FILE");
-        if (!$value$plusargs("code=%d", code))
-            $fatal(1, "model_read_tb: no +code=N");
         if (!$value$plusargs("en_rise=%f", launch))
             $fatal(1, "model_read_tb: no +en_rise=NS");
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "model_read_tb: cannot open %s", path);
-        while (($fscanf(file, "%d %h %h %h", writing, row, word, wanted)) == 4) begin
+        while (($fscanf(file, "%d %h %h %h %d", writing, row, word, wanted, sense_code)) == 5) begin
             write.push_back(writing);
+            codes.push_back(sense_code);
             address.push_back(row);
             data.push_back(word);
             expected.push_back(wanted);
@@ -71,11 +72,13 @@ module model_read_tb;
                 we = write[cycle];
                 a = address[cycle];
                 d = data[cycle];
+                code = codes[cycle];
             end
             if (cycle > 0) begin
                 edge_time = PERIOD * (cycle - 1) + PERIOD / 2;
                 #(edge_time + PERIOD - 0.1 - $realtime);
                 if (!write[cycle - 1]) begin
+                    $display("model_read%0d_dv_mv = %.4f", reads, memory.differential_mv[0]);
                     reads++;
                     if (q !== expected[cycle - 1]) begin
                         errors++;

@@ -10,10 +10,24 @@ module sram16x16_model (
     output logic [15:0] q
 );
 
-    // timing from CLK (ns), bitline capacitance (fF), read currents (uA), offsets (mV)
-    real t_wl;
+    // the wordline and its read current are tabled at 0.1 to 0.9 vdd in steps of 0.1, 0.95 and 0.99 vdd
+    localparam int  LEVELS = 11;
+
+    // the reading bitline's current is tabled at 0.9 vdd down to 0.1 vdd, in steps of 0.1 vdd
+    localparam int  BITLINE_LEVELS = 9;
+
+    // a latch input below this (mV) is taken as metastable, so the column reads unknown
+    localparam real METASTABLE_MV = 1e-3;
+
+    // supply (V), times from CLK (ns), bitline capacitance (fF), read currents (uA), offsets (mV)
+    real vdd;
+    real t_wordline [LEVELS];
+    real read_shape [LEVELS];
+    real bitline_shape [BITLINE_LEVELS];
     real t_sae [8];
     real t_out;
+    int  out_code;
+    real tau;
     real c_bl;
     real i_read [2];
     real offset [16];
@@ -21,30 +35,45 @@ module sram16x16_model (
     // read current of each cell, indexed [row][column][value held]
     real i_cell [16][16][2];
 
+    // latch input of the read on which t_out was taken (mV)
+    real reference_mv;
+
+    // differential at SAE of the last read, per column (mV, bl minus blb)
+    real differential_mv [16];
+
     logic [15:0] memory [16];
 
-    // Typical-corner figures of the model bench on the extracted column, kept where no
+    // Typical-corner figures of the model bench on the schematic cell and column, kept where no
     // parameter file sets them. The model bench always gives its own.
     initial begin
         string path;
-        t_wl   = 0.664;
-        t_sae  = '{0.445, 0.721, 1.033, 1.355, 1.686, 2.016, 2.350, 2.675};
-        t_out  = 0.470;
-        c_bl   = 24.4;
-        i_read = '{53.7, 53.7};
+        vdd           = 1.2;
+        t_wordline    = '{0.557, 0.583, 0.602, 0.616, 0.629, 0.641, 0.654, 0.669, 0.690, 0.708, 0.750};
+        read_shape    = '{0.0, 0.0, 0.004, 0.058, 0.178, 0.333, 0.507, 0.692, 0.880, 0.959, 0.994};
+        bitline_shape = '{0.994, 0.983, 0.966, 0.943, 0.907, 0.844, 0.723, 0.537, 0.284};
+        t_sae         = '{0.386, 0.661, 0.970, 1.294, 1.626, 1.949, 2.290, 2.621};
+        t_out         = 0.320;
+        out_code      = 5;
+        tau           = 0.035;
+        c_bl          = 11.9;
+        i_read        = '{8.40, 8.40};
         for (int column = 0; column < 16; column++)
             offset[column] = 0.0;
         for (int row = 0; row < 16; row++) begin
             memory[row] = 'x;
-            for (int column = 0; column < 16; column++) begin
-                i_cell[row][column][0] = i_read[0];
-                i_cell[row][column][1] = i_read[1];
-            end
+            for (int column = 0; column < 16; column++)
+                for (int value = 0; value < 2; value++)
+                    i_cell[row][column][value] = i_read[value];
         end
         q = 'x;
         if ($value$plusargs("params=%s", path))
             load_params(path);
+        reference_mv = magnitude(swing_mv((i_read[0] + i_read[1]) / 2.0, out_code));
     end
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
 
     function automatic logic [7:0] first_character(input logic [8*32:1] token);
         for (int index = 32; index > 0; index--)
@@ -53,15 +82,12 @@ module sram16x16_model (
         return 8'd0;
     endfunction
 
-    // parameter file, one entry a line:
-    //   t_wl_ns T | t_sae_ns T0 .. T7 | t_out_ns T | c_bl_ff C | i_read_ua I0 I1
-    //   offset_mv O (every column) | offset_mv COLUMN O | cell ROW COLUMN I0 I1 | word ROW HEX
-    // A cell line must come after i_read_ua, which resets every cell.
+    // parameter file, one entry a line (doc/model.rst has the table)
     task automatic load_params(input string path);
         integer file, count, row, column;
         reg [8*32:1] key;
         reg [8*512:1] line;
-        real value [8];
+        real value [LEVELS];
         logic [15:0] word;
 
         file = $fopen(path, "r");
@@ -72,9 +98,40 @@ module sram16x16_model (
             if (count < 1 || first_character(key) == "#")
                 continue;
             case (key)
-                "t_wl_ns":  count = $sscanf(line, "%s %f", key, t_wl) - 1;
-                "t_out_ns": count = $sscanf(line, "%s %f", key, t_out) - 1;
+                "vdd_v":    count = $sscanf(line, "%s %f", key, vdd) - 1;
                 "c_bl_ff":  count = $sscanf(line, "%s %f", key, c_bl) - 1;
+                "tau_ns":   count = $sscanf(line, "%s %f", key, tau) - 1;
+                "t_out_ns": begin
+                    count = $sscanf(line, "%s %f %f", key, t_out, value[0]);
+                    out_code = count == 3 && value[0] >= 0 && value[0] < 8 ? $rtoi(value[0]) : -1;
+                    count = count == 2 || out_code >= 0 ? 1 : 0;
+                end
+                // a wordline that steps to vdd at one time
+                "t_wl_ns": begin
+                    count = $sscanf(line, "%s %f", key, value[0]) - 1;
+                    for (int level = 0; level < LEVELS; level++)
+                        t_wordline[level] = value[0];
+                end
+                "wordline_ns": begin
+                    count = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f %f", key, value[0], value[1], value[2],
+                                    value[3], value[4], value[5], value[6], value[7], value[8], value[9],
+                                    value[10]) - LEVELS;
+                    for (int level = 0; level < LEVELS; level++)
+                        t_wordline[level] = value[level];
+                end
+                "read_shape": begin
+                    count = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f %f", key, value[0], value[1], value[2],
+                                    value[3], value[4], value[5], value[6], value[7], value[8], value[9],
+                                    value[10]) - LEVELS;
+                    for (int level = 0; level < LEVELS; level++)
+                        read_shape[level] = value[level];
+                end
+                "bitline_shape": begin
+                    count = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f", key, value[0], value[1], value[2],
+                                    value[3], value[4], value[5], value[6], value[7], value[8]) - BITLINE_LEVELS;
+                    for (int level = 0; level < BITLINE_LEVELS; level++)
+                        bitline_shape[level] = value[level];
+                end
                 "t_sae_ns": begin
                     count = $sscanf(line, "%s %f %f %f %f %f %f %f %f", key, value[0], value[1], value[2], value[3],
                                     value[4], value[5], value[6], value[7]) - 8;
@@ -84,10 +141,9 @@ module sram16x16_model (
                 "i_read_ua": begin
                     count = $sscanf(line, "%s %f %f", key, i_read[0], i_read[1]) - 2;
                     for (row = 0; row < 16; row++)
-                        for (column = 0; column < 16; column++) begin
-                            i_cell[row][column][0] = i_read[0];
-                            i_cell[row][column][1] = i_read[1];
-                        end
+                        for (column = 0; column < 16; column++)
+                            for (int value = 0; value < 2; value++)
+                                i_cell[row][column][value] = i_read[value];
                 end
                 "offset_mv": begin
                     count = $sscanf(line, "%s %f %f", key, value[0], value[1]);
@@ -122,31 +178,99 @@ module sram16x16_model (
                 $fatal(1, "sram16x16_model: cannot read '%0s' in %s", line, path);
         end
         $fclose(file);
-        if (c_bl <= 0.0)
-            $fatal(1, "sram16x16_model: c_bl_ff must be positive in %s", path);
+        if (c_bl <= 0.0 || vdd <= 0.0)
+            $fatal(1, "sram16x16_model: c_bl_ff and vdd_v must be positive in %s", path);
+        for (int level = 1; level < LEVELS; level++)
+            if (t_wordline[level] < t_wordline[level - 1])
+                $fatal(1, "sram16x16_model: wordline_ns must not fall in %s", path);
     endtask
 
-    // bitline differential at SAE, bl minus blb (mV), of the cell at row and column holding value
-    function automatic real differential(input int row, input int column, input logic value, input int sense_code);
-        real window, swing;
-        window = t_sae[sense_code] - t_wl;
-        if (window < 0.0)
-            window = 0.0;
-        swing = 1000.0 * i_cell[row][column][value] * window / c_bl;
-        return value ? swing : -swing;
+    // Charge that the cell has moved by time_ns, in ns of its full read current. The wordline is
+    // piecewise linear through its level times and the current follows it through read_shape;
+    // from the last level on the cell gives its full current.
+    function automatic real charge_time(input real time_ns);
+        real total, start, stop, reach, shape_start, shape_end;
+        total = 0.0;
+        for (int level = 1; level < LEVELS; level++) begin
+            start = t_wordline[level - 1];
+            stop = t_wordline[level];
+            if (time_ns <= start)
+                return total;
+            if (stop > start) begin
+                reach = (time_ns < stop ? time_ns : stop) - start;
+                shape_start = read_shape[level - 1];
+                shape_end = shape_start + (read_shape[level] - shape_start) * reach / (stop - start);
+                total += reach * (shape_start + shape_end) / 2.0;
+            end
+        end
+        if (time_ns > t_wordline[LEVELS - 1])
+            total += time_ns - t_wordline[LEVELS - 1];
+        return total;
     endfunction
 
-    // each column reads 1 when its differential is above its offset
-    function automatic logic [15:0] sense(input logic [3:0] row, input logic [2:0] sense_code);
-        logic [15:0] word;
-        for (int column = 0; column < 16; column++) begin
-            if ($isunknown(memory[row][column]))
-                word[column] = 1'bx;
-            else
-                word[column] = differential(row, column, memory[row][column], sense_code) > offset[column];
+    // Swing (mV) of a bitline that would have moved free_mv at full current. The current falls with
+    // the bitline as bitline_shape says, linearly between levels and to zero at the rail, so in each
+    // segment dv/dx = g(v) and the swing is solved in closed form.
+    function automatic real rail_limit(input real free_mv);
+        real left, top, bottom, current, next, slope, cost;
+        left = free_mv;
+        top = 0.0;
+        current = 1.0;
+        for (int level = 0; level <= BITLINE_LEVELS; level++) begin
+            bottom = 100.0 * vdd * (level + 1);
+            next = level < BITLINE_LEVELS ? bitline_shape[level] : 0.0;
+            if (next < 0.0)
+                next = 0.0;
+            slope = (next - current) / (bottom - top);
+            if (slope == 0.0)
+                cost = (bottom - top) / current;
+            else if (next > 0.0)
+                cost = $ln(next / current) / slope;
+            if (next == 0.0 || left < cost)
+                return top + (slope == 0.0 ? current * left : current * ($exp(slope * left) - 1.0) / slope);
+            left -= cost;
+            top = bottom;
+            current = next;
         end
-        return word;
+        return 1000.0 * vdd;
     endfunction
+
+    // bitline swing at SAE (mV) of a cell with the given read current
+    function automatic real swing_mv(input real current_ua, input int sense_code);
+        if (sense_code < 0)
+            return 0.0;
+        return rail_limit(1000.0 * current_ua * charge_time(t_sae[sense_code]) / c_bl);
+    endfunction
+
+    // SAE to Q (ns): t_out at the reference read, longer by tau for each factor of e that the
+    // latch input falls below the reference
+    function automatic real sense_to_q(input real input_mv);
+        if (tau == 0.0 || reference_mv == 0.0)
+            return t_out;
+        return t_out + tau * $ln(reference_mv / magnitude(input_mv));
+    endfunction
+
+    // one read: each column compares its differential with its own offset and sets its bit of Q
+    task automatic read_row(input logic [3:0] row, input logic [2:0] sense_code);
+        logic value;
+        real input_mv;
+        for (int column = 0; column < 16; column++) begin
+            value = memory[row][column];
+            if ($isunknown(value)) begin
+                differential_mv[column] = 0.0;
+                q[column] <= #(t_sae[sense_code] + t_out) 1'bx;
+            end else begin
+                differential_mv[column] = swing_mv(i_cell[row][column][value], sense_code);
+                if (!value)
+                    differential_mv[column] = -differential_mv[column];
+                input_mv = differential_mv[column] - offset[column];
+                if (magnitude(input_mv) < METASTABLE_MV)
+                    q[column] <= #(t_sae[sense_code] + t_out) 1'bx;
+                else
+                    q[column] <= #(t_sae[sense_code] + sense_to_q(input_mv)) input_mv > 0.0;
+            end
+        end
+    endtask
 
     // an access starts at the rising edge with its inputs latched there
     always @(posedge clk) begin
@@ -154,7 +278,7 @@ module sram16x16_model (
             if (we)
                 memory[a] <= d;
             else
-                q <= #(t_sae[code] + t_out) sense(a, code);
+                read_row(a, code);
         end else if (en !== 1'b0) begin
             q <= 'x;
             if (we !== 1'b0 && !$isunknown(a))
