@@ -272,6 +272,50 @@ echo "alone1_low_v = $&alone1"
         return self.ngspice("column_currents", self.deck("column: read current of one cell, bitline charge", body),
                             wanted)
 
+    def bitline_pair(self, current_ua):
+        """Capacitance that the bitline differential sees: the precharge lets go of both bitlines, and a source
+        of the nominal read current discharges one while the other floats."""
+        body = f"""
+.csparam window=1n
+.csparam supply={{vdd}}
+vdd vdd 0 {{vdd}}
+vdrv vdrv 0 {{vdd}}
+
+* precharge released at 1 ns, write driver off, sense enable low
+vpre pre_src 0 pwl(0 0 1n 0 1.05n {{vdd}})
+xpre pre_n pre_src vdrv 0 sg13g2_buf_2
+vwen wen_src 0 0
+xwen wen wen_src vdrv 0 sg13g2_buf_2
+vd d_src 0 0
+xd d d_src vdrv 0 sg13g2_buf_2
+vsae sae_src 0 0
+xsae sae sae_src vdrv 0 sg13g2_buf_4
+xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen d sae q vdd 0 0 column
+cq q 0 10f
+
+* the read current from 1.5 ns, taken over the nanosecond after 2 ns
+iread bl 0 pwl(0 0 1.5n 0 1.52n {current_ua:.6g}u)
+{cell_states('xcol', lambda row: row % 2)}
+.ic v(xcol.{self.sense_node('hold_q')})=0 v(xcol.{self.sense_node('hold_qn')})={{vdd}}
+.option reltol=1e-4
+.save v(bl) v(blb)
+
+.control
+tran 10p 3.1n 0 20p
+meas tran start_bl find v(bl) at=1.5n
+meas tran early_bl find v(bl) at=2n
+meas tran early_blb find v(blb) at=2n
+meas tran late_bl find v(bl) at=3n
+meas tran late_blb find v(blb) at=3n
+let c_pair_ff = {current_ua:.6g}e-6 * window / ((early_bl - early_blb) - (late_bl - late_blb)) * 1e15
+let lift_mv = (start_bl - supply) * 1e3
+echo "c_pair_ff = $&c_pair_ff"
+echo "precharge_lift_mv = $&lift_mv"
+.endc
+"""
+        return self.ngspice("bitline_pair", self.deck("column: capacitance of the bitline differential", body),
+                            ["c_pair_ff", "precharge_lift_mv"])
+
     def sense_offset(self):
         """Offset of the sense amplifier on a populated bitline, by bisection on the held bitline differential,
         and its SAE to Q at differentials beyond the offset."""
@@ -603,6 +647,7 @@ def regeneration(resolve_ps):
 def main():
     bench = Bench()
     column = bench.column_currents()
+    pair = bench.bitline_pair((column["i_read0_ua"] + column["i_read1_ua"]) / 2)
     offset = bench.sense_offset()
     timing = bench.slice_timing()
     macro = bench.macro_read()
@@ -635,7 +680,7 @@ def main():
         "t_sae_ns": delays,
         "t_out_ns": [t_out, out_code],
         "tau_ns": [tau],
-        "c_bl_ff": [(column["c_bl_ff"] + column["c_blb_ff"]) / 2],
+        "c_bl_ff": [pair["c_pair_ff"]],
         "i_read_ua": list(currents),
         "offset_mv": [offset["offset_mv"]],
     }
@@ -658,8 +703,9 @@ def main():
     slice_words = [0xFFFF if index % 2 == 0 else 0x0000 for index in range(16)]
     probe = bench.model_read("model_slope", parameters, slice_words,
                              [(0, row, 0, slice_words[row], code) for code in SLOPE_CODES])
-    transistor_dv = [abs(timing[f"read{read}_code{code}_dv_mv"]) for read, code in zip(reads, SLOPE_CODES)]
-    model_dv = [abs(probe[f"model_read{index}_dv_mv"]) for index in range(len(SLOPE_CODES))]
+    sign = 1 if slice_words[row] & 1 else -1
+    transistor_dv = [sign * timing[f"read{read}_code{code}_dv_mv"] for read, code in zip(reads, SLOPE_CODES)]
+    model_dv = [sign * probe[f"model_read{index}_dv_mv"] for index in range(len(SLOPE_CODES))]
     slope_transistor = transistor_dv[1] - transistor_dv[0]
     slope_model = model_dv[1] - model_dv[0]
     if slope_transistor <= 0:
@@ -675,6 +721,8 @@ def main():
     print(f"i_read1_ua = {currents[1]:.4g}")
     print(f"offset_mv = {offset['offset_mv']:.4g}")
     print(f"c_bl_ff = {parameters['c_bl_ff'][0]:.4g}")
+    print(f"c_bl_single_ff = {(column['c_bl_ff'] + column['c_blb_ff']) / 2:.4g}")
+    print(f"precharge_lift_mv = {pair['precharge_lift_mv']:.1f}")
     print(f"t_wl_ns = {wordline[LEVELS.index(0.5)]:.4f}")
     print(f"t_wl_rise_ns = {wordline[LEVELS.index(0.9)] - wordline[LEVELS.index(0.1)]:.4f}")
     print(f"t_out_ns = {t_out:.4f}")
@@ -686,7 +734,7 @@ def main():
     for read, code in enumerate(SLICE_CODES):
         print(f"transistor_dv_c{code}_mv = {timing[f'read{read}_code{code}_dv_mv']:.2f}")
     for code, value in zip(SLOPE_CODES, model_dv):
-        print(f"model_dv_c{code}_mv = {value:.2f}")
+        print(f"model_dv_c{code}_mv = {sign * value:.2f}")
     print(f"slope_transistor_mv = {slope_transistor:.2f}")
     print(f"slope_model_mv = {slope_model:.2f}")
     print(f"slope_error_pct = {100 * abs(slope_model - slope_transistor) / slope_transistor:.3f}")
