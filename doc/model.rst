@@ -3,8 +3,9 @@ Timed model
 
 ``model/sram16x16_model.sv`` is a timed real-number model of the macro for
 Icarus Verilog (``iverilog -g2012``). It has the ports of
-``spice/sram16x16.spice`` less the supplies, and its timing, read currents,
-bitline capacitance and offsets come from block simulations at one corner.
+``spice/sram16x16.spice`` less the supplies, and its timing, wordline,
+read currents, bitline capacitance, sense latch and offsets come from block
+simulations at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -38,34 +39,66 @@ Operation
 ---------
 
 Every input is taken at the rising edge of ``clk``. A write stores ``d`` in
-row ``a`` at that edge. A read finds, for each column, the bitline
-differential at sense enable,
+row ``a`` at that edge. A read gives each column the bitline differential
+at SAE of the selected cell, compares it with the column's own signed
+offset, and sets that column's bit of ``q`` once its latch has resolved.
+
+The cell's current follows the wordline as it rises. The wordline is
+piecewise linear through the times at which it crosses 10% to 90% of VDD in
+steps of 10%, 95% and 99%, and from the 99% point on the cell gives its
+full read current ``I_cell``. Below that the current is ``I_cell`` times the
+tabled ratio ``s`` at the wordline's level, interpolated linearly. The
+charge that the cell has moved by SAE, in nanoseconds of its full current,
+is
 
 .. math::
 
-   \Delta V = \frac{I_\mathrm{cell}\,(t_\mathrm{sae}[\mathrm{code}] - t_\mathrm{wl})}{C_\mathrm{BL}},
+   T_\mathrm{q} = \int_{t_{10\%}}^{t_\mathrm{sae}[\mathrm{code}]} s\bigl(v_\mathrm{wl}(t)\bigr)\,\mathrm{d}t ,
 
-where the window is taken as zero when SAE comes before the wordline.
-``I_cell`` is the read current of the selected cell for the value that it
-holds, so a cell can be weak on one side only. The differential is counted
+which is zero when SAE comes before the wordline's 10% point. Without the
+limit of the rail the bitline would then have moved
+``x = I_cell T_q / C_BL``. The cell's current falls as its bitline drops
+(the access device leaves saturation), by the tabled ratio ``g`` at drops of
+0.1 to 0.9 VDD, linearly between them and to zero at the rail. The swing
+``v`` solves ``dv/dx = g(v)``, which in each straight segment of ``g`` has the
+closed form
+
+.. math::
+
+   v = v_a + \frac{g_a}{k}\left(e^{k (x - x_a)} - 1\right), \qquad k = \frac{g_b - g_a}{v_b - v_a},
+
+so the differential stays below VDD however long the window. It is counted
 as ``bl - blb``: positive when the cell holds 1 (``blb`` discharges),
-negative when it holds 0. A column reads 1 when its differential is above
-its signed offset and 0 otherwise, so a column reads the wrong value when
-the differential does not overcome an offset against it. ``q`` takes the
-word ``t_sae[code] + t_out`` after the edge.
+negative when it holds 0, and ``I_cell`` is the cell's current on the side
+that reads, so a cell can be weak on one side only.
+
+A column reads 1 when its differential is above its offset and 0 otherwise.
+Its latch input ``dv - offset`` sets the resolve time. ``q`` follows SAE
+after
+
+.. math::
+
+   t_\mathrm{sq} = t_\mathrm{out} + \tau \ln\frac{\Delta V_\mathrm{ref}}{\lvert dv - \mathrm{offset}\rvert},
+
+where ``t_out`` was taken on a read at a stated code and ``dV_ref`` is the
+model's own nominal differential at that code, so each factor of e that the
+input loses adds ``tau``. A latch input under 1 uV is taken as metastable
+and the column reads unknown. Without a code for ``t_out`` the resolve time
+is ``t_out`` whatever the input.
 
 ``q`` is unknown until the first read and holds between reads. A row that
 was never written, and that the parameter file does not fill, reads
 unknown. An unknown ``en``, or an unknown ``we``, ``a`` or ``code`` with
-``en`` high, makes ``q`` unknown.
+``en`` high, makes ``q`` unknown. The differential of each column's last
+read is kept in ``differential_mv`` for the benches.
 
 Parameters
 ----------
 
 The parameter file is given with ``+params=FILE``. Without one, the model
-keeps the typical-corner figures of the model bench on the extracted
-column, which the logic benches rely on only where their own files do not
-set them.
+keeps the typical-corner figures of the model bench on the schematic cell
+and column, which the logic benches rely on only where their own files do
+not set them.
 
 .. list-table::
    :header-rows: 1
@@ -74,22 +107,46 @@ set them.
      - Unit
      - Meaning
      - Block simulation of the model bench
+   * - ``vdd_v V``
+     - V
+     - supply, the rail of the bitline swing
+     - the corner's supply
+   * - ``wordline_ns T1 .. T11``
+     - ns
+     - CLK to the selected wordline at 10% to 90% of VDD, 95% and 99%
+     - ``slice_timing``, mean of its first two reads
    * - ``t_wl_ns T``
      - ns
-     - CLK to the selected wordline at half swing
-     - ``slice_timing``, mean of its eight reads
+     - a wordline that steps to VDD at ``T``, in place of ``wordline_ns``
+     -
+   * - ``read_shape S1 .. S11``
+     -
+     - read current at each wordline level of ``wordline_ns`` over the
+       current at a full wordline
+     - ``column_currents``, mean of both sides
+   * - ``bitline_shape G1 .. G9``
+     -
+     - read current with the reading bitline 0.1 to 0.9 VDD below VDD over
+       the current at VDD
+     - ``column_currents``, its lone bitcell, mean of both sides
    * - ``t_sae_ns T0 .. T7``
      - ns
      - CLK to SAE at half swing, for each code
      - ``slice_timing``, one read a code
-   * - ``t_out_ns T``
+   * - ``t_out_ns T [CODE]``
      - ns
-     - SAE to Q at half swing
-     - ``slice_timing``, the slower of a rising Q at code 5 and a falling Q at code 6
+     - SAE to Q at half swing on the nominal read at ``CODE``
+     - ``slice_timing``, the slower of a rising Q at code 5 and a falling Q
+       at code 6
+   * - ``tau_ns T``
+     - ns
+     - regeneration time of the sense latch
+     - ``sense_offset``, least-squares slope of SAE to Q against the log of
+       the input at 100, 30, 10 and 3 mV beyond the offset
    * - ``c_bl_ff C``
      - fF
-     - bitline capacitance
-     - ``column_currents``, mean of both bitlines
+     - capacitance of the bitline differential
+     - ``bitline_pair``
    * - ``i_read_ua I0 I1``
      - uA
      - read current of a cell holding 0 and holding 1, for every cell
@@ -109,8 +166,9 @@ set them.
 
 Lines starting with ``#`` are comments. A ``cell`` line must follow
 ``i_read_ua``, which sets every cell. A line that cannot be read, an
-unknown key, a row or column outside 0 to 15, or a bitline capacitance that
-is not positive stops the simulation with an error.
+unknown key, a row or column outside 0 to 15, a code outside 0 to 7, a
+wordline time earlier than the one below it, or a supply or bitline
+capacitance that is not positive stops the simulation with an error.
 
 Model bench
 -----------
@@ -118,8 +176,7 @@ Model bench
 The ``model`` bench (``bench/model.py``, a command bench of
 ``signoff/alder_margin.toml``) runs once a corner without mismatch. Each of
 its decks includes the corner's header and the cell netlist that signoff
-gives it, so the column is the extracted one and every other leaf is its
-schematic. Its five simulations are:
+gives it. Its simulations are:
 
 .. list-table::
    :header-rows: 1
@@ -130,16 +187,25 @@ schematic. Its five simulations are:
    * - ``column_currents``
      - One column, precharge and write driver off, SAE low. Each bitline is
        held by a source at VDD and stepped down by 50 mV in turn with every
-       wordline low; then row 0 is selected, holding 0 and (in a second run)
-       holding 1.
-     - ``C_BL`` as the charge of the 50 mV step less the leakage before it,
-       which includes the sense amplifier's drain node behind its isolation
-       device; ``I0``, ``I1`` from the current of the held bitline. The
-       low node of the cell must stay below VDD/2.
+       wordline low; then row 0 is selected in a stair of 0.3 ns steps
+       through the levels of ``wordline_ns`` to VDD, holding 0 and (in a
+       second run) holding 1. A lone bitcell beside the column, its
+       wordline at VDD, has its reading bitline stepped from 0.9 to 0.1 VDD.
+     - ``I0``, ``I1`` and ``read_shape`` from the current of the held
+       bitline, ``bitline_shape`` from the lone cell, the single-bitline
+       capacitance from the 50 mV steps. The low node of each cell must stay
+       below VDD/2.
+   * - ``bitline_pair``
+     - One column, every wordline low. The precharge lets go of both
+       bitlines at 1 ns and a source of the nominal read current pulls
+       ``bl`` from 1.5 ns while ``blb`` floats.
+     - ``C_BL`` as the current over the rate of the differential from 2 to
+       3 ns, and how far the precharge left the bitlines above VDD.
    * - ``sense_offset``
      - One column, bitlines held through 2 kohm, SAE through a kit buffer.
      - Offset by eight-step bisection on the bitline differential from
-       +/-60 mV, as ``bench/sa_offset.sp`` does it.
+       +/-60 mV, as ``bench/sa_offset.sp`` does it, then SAE to Q at 100,
+       30, 10 and 3 mV beyond it for ``tau``.
    * - ``slice_timing``
      - One column read through the input latches, timing control, delay
        line and the decoder's path to rows 0 and 1 (every predecoder, the
@@ -147,11 +213,13 @@ schematic. Its five simulations are:
        inputs on the lines that switch), clock and inputs through kit
        buffers. The other fifteen columns are their sense amplifiers (on a
        held bitline), the gates of their access devices on the two
-       wordlines in use, their precharge and write-enable gates, and their
-       extracted wiring. Rows 0 and 1 are read in turn at codes 5, 6, 7,
-       4, 3, 2, 1 and 0.
-     - ``t_wl``, ``t_sae`` for each code, ``t_out`` for a rising and a
-       falling Q.
+       wordlines in use (sized from the bitcell in the netlist), their
+       precharge and write-enable gates, and their extracted wiring. Rows 0
+       and 1 are read in turn at codes 5, 6, 7, 4, 3, 2, 1 and 0.
+     - ``wordline_ns`` on the first two reads, where the wordline rises
+       whole, ``t_sae`` for each code, ``t_out`` for a rising and a falling
+       Q, and the differential ``bl - blb`` at SAE's half swing on every
+       read.
    * - ``macro_read``
      - ``spice/sram16x16.spice`` with its cells, every cell and output latch
        stated by ``.ic``, inputs through kit buffers, 10 fF on each Q. EN
@@ -162,24 +230,61 @@ schematic. Its five simulations are:
        sixteen bits. Every bit of Q must be right.
    * - Icarus
      - The model with the measured parameters, run by
-       ``bench/model_read_tb.sv`` on the same sequence and starting rows.
-     - Model access, measured the same way; every word must be right.
+       ``bench/model_read_tb.sv`` twice: on the macro read's sequence and
+       starting rows, and on the slice's pattern reading row 1 at codes 2
+       and 4.
+     - Model access, measured the same way, and the model's own
+       differential of the two slice reads. Every word must be right.
 
-``error_pct`` is ``100 x |model access - transistor access| / transistor
-access``. The script stops with an error when any simulation fails, when a
-measure is missing, when ngspice falls back to a transient operating point,
-or when a check above fails. The deck settings follow the read bench
+The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``error_pct``
+     - ``100 x |model access - transistor access| / transistor access``
+   * - ``slope_transistor_mv``
+     - growth of the slice's differential at SAE from code 2 to code 4, in
+       the direction of the read
+   * - ``slope_model_mv``
+     - the same growth from the model's own equations in Icarus
+   * - ``slope_error_pct``
+     - ``100 x |slope_model_mv - slope_transistor_mv| / slope_transistor_mv``
+   * - ``i_read_ua``
+     - mean read current of the two sides
+   * - ``c_bl_ff``, ``c_bl_single_ff``
+     - capacitance of the differential, and of one bitline against a held
+       other
+   * - ``tau_ps``, ``t_wl_ns``, ``t_out_ns``, ``delay_cN_ns``
+     - the parameters as the model takes them
+   * - ``cpu_s``
+     - CPU of the script's ngspice and Icarus runs, with one figure a deck
+
+The access time is set by the delay line, so it cannot test the bitline
+law, and the differential at code 1 comes from a few tens of picoseconds of
+wordline before SAE. The law is therefore checked on its slope between
+codes 2 and 4. The row ``model_slope`` of ``signoff/alder_margin.toml``
+holds ``slope_error_pct`` to at most 15% at every corner. A gain per code
+15% off moves the screen's guard band of two codes by 0.3 of a code, and
+15% is the size of the standard error of a sigma fitted to 30 mismatch
+samples.
+
+The script stops with an error when any simulation fails, when a measure is
+missing, when ngspice falls back to a transient operating point, or when a
+check above fails. The deck settings follow the read bench
 (``doc/speed_settings.rst``): trapezoidal integration, reltol 1e-4, a 1 ns
-maximum step, and gmin stepping straight away on the macro. Source stepping
-found the same operating point in half the time at tt but failed at ss, so
-it is not used.
+maximum step, and gmin stepping straight away on the macro.
 
 Results
 -------
 
-``signoff sim signoff/alder_margin.toml model --corner CORNER`` at each
-corner (``make model-check`` runs all five), extracted column with the
-schematic periphery:
+``signoff sim signoff/alder_margin.toml model --corner CORNER --schematic``
+on the resized cell (access device 0.15/2.5 um, pull-up 0.15/1.5 um), every
+block from its schematic, at commit ``bfd0051``. The tt and ff columns are
+from one run of ``--corner tt,ff`` and the other three from one run of
+``--corner ss,sf,fs``.
 
 .. list-table::
    :header-rows: 1
@@ -191,94 +296,141 @@ schematic periphery:
      - sf
      - fs
    * - transistor access (ns)
-     - 2.459
-     - 3.999
-     - 1.629
-     - 3.022
-     - 2.820
+     - 2.282
+     - 3.629
+     - 1.552
+     - 2.807
+     - 2.579
    * - model access (ns)
-     - 2.482
-     - 4.029
-     - 1.642
-     - 3.079
-     - 2.847
+     - 2.281
+     - 3.618
+     - 1.547
+     - 2.815
+     - 2.574
    * - error_pct
-     - 0.93
-     - 0.76
-     - 0.81
-     - 1.88
-     - 0.95
-   * - transistor CLK to SAE (ns)
-     - 2.011
-     - 3.140
-     - 1.353
-     - 2.457
-     - 2.210
-   * - ``t_wl`` (ns)
-     - 0.663
-     - 1.083
-     - 0.468
-     - 0.857
-     - 0.855
-   * - ``t_sae`` code 0 / 5 / 7 (ns)
-     - 0.446 / 2.013 / 2.680
-     - 0.716 / 3.154 / 4.139
-     - 0.322 / 1.353 / 1.799
-     - 0.560 / 2.456 / 3.259
-     - 0.584 / 2.217 / 2.903
-   * - ``t_out``, rising / falling Q (ns)
-     - 0.469 / 0.397
-     - 0.876 / 0.741
-     - 0.289 / 0.220
-     - 0.623 / 0.476
-     - 0.630 / 0.547
-   * - read current, either side (uA)
-     - 53.7
-     - 29.2
-     - 78.2
-     - 33.5
-     - 41.5
-   * - ``C_BL`` (fF)
-     - 24.4
-     - 24.6
-     - 24.2
-     - 24.5
-     - 24.5
+     - 0.037
+     - 0.304
+     - 0.296
+     - 0.296
+     - 0.180
+   * - transistor differential, code 2 / code 4 (mV)
+     - 0.4 / 328.0
+     - 16.5 / 424.4
+     - -23.9 / 162.2
+     - 5.9 / 337.9
+     - -14.1 / 157.8
+   * - model differential, code 2 / code 4 (mV)
+     - 44.0 / 377.2
+     - 52.1 / 480.6
+     - 20.1 / 193.9
+     - 46.7 / 403.2
+     - 13.7 / 189.5
+   * - slope_transistor_mv
+     - 327.6
+     - 407.9
+     - 186.1
+     - 332.1
+     - 171.9
+   * - slope_model_mv
+     - 333.2
+     - 428.5
+     - 173.8
+     - 356.6
+     - 175.9
+   * - slope_error_pct
+     - 1.72
+     - 5.06
+     - 6.62
+     - 7.39
+     - 2.32
+   * - read current (uA)
+     - 8.40
+     - 5.80
+     - 9.88
+     - 6.50
+     - 6.16
+   * - ``C_BL``, differential / one bitline (fF)
+     - 13.5 / 11.9
+     - 11.7 / 11.9
+     - 18.6 / 11.9
+     - 12.4 / 12.0
+     - 15.1 / 12.0
+   * - bitlines above VDD after the precharge (mV)
+     - 68
+     - 57
+     - 76
+     - 63
+     - 58
+   * - ``t_wl``, wordline at half swing (ns)
+     - 0.803
+     - 1.226
+     - 0.600
+     - 0.973
+     - 1.082
+   * - wordline 10% to 90% (ns)
+     - 0.582
+     - 0.759
+     - 0.455
+     - 0.567
+     - 0.812
+   * - ``t_sae`` code 0 / 2 / 4 / 5 / 7 (ns)
+     - 0.386 / 0.972 / 1.630 / 1.949 / 2.629
+     - 0.625 / 1.539 / 2.557 / 3.053 / 4.055
+     - 0.279 / 0.660 / 1.093 / 1.308 / 1.758
+     - 0.497 / 1.209 / 1.993 / 2.392 / 3.184
+     - 0.499 / 1.116 / 1.794 / 2.127 / 2.819
+   * - ``t_out``, rising Q at code 5 (ns)
+     - 0.331
+     - 0.565
+     - 0.240
+     - 0.423
+     - 0.448
+   * - ``tau`` (ps)
+     - 39.3
+     - 84.2
+     - 43.5
+     - 42.5
+     - 43.5
    * - offset (mV)
-     - -0.70
+     - 0.23
      - -0.23
-     - -0.70
-     - -0.23
-     - -0.70
+     - 0.23
+     - 0.23
+     - 0.23
    * - CPU of the run (s)
-     - 113
-     - 92
-     - 117
-     - 99
-     - 110
+     - 91
+     - 96
+     - 95
+     - 95
+     - 82
 
-The model is late at every corner. Its ``t_sae`` at code 5 is within 14 ps
-of the macro's CLK to SAE, so the difference is in ``t_out``: the slice's
-rising Q, on the first read after the operating point, is the slower one
-and exceeds the macro's SAE to Q by 13 to 20 ps at four corners and by
-58 ps at sf. The two read currents of a cell are equal without mismatch,
-and the 50 mV step gives the same capacitance on both bitlines within
-0.03%.
+The differentials are signed in the direction of the read. On this ladder
+code 0 comes before the wordline at every corner and code 2 near the
+wordline's 60% to 75% point, so these figures move with the ladder.
 
-The wordline reaches half swing after SAE at code 0 at every corner, and
-at most 0.07 ns before it at code 1, so the model reads code 0 by the
-offsets alone.
+The model's differential at code 2 is 28 to 44 mV above the slice's at
+every corner. As the wordline rises, the reading access device's channel
+forms and couples the wordline into the reading bitline, and at ff and fs
+this leaves the slice's code-2 differential pointing the wrong way. The
+model has no such term, so its figures at codes 1 and 2 are optimistic by
+that much, and the slope between codes 2 and 4 leaves the term out by
+design.
 
-The CPU figure is ``cpu_s``, the ngspice and Icarus runs of the script,
-and it varies by about 10% from run to run on a shared machine. Another
-run at tt took 121 s: 2 s for the column currents, 7 s for the offset,
-42 s for the timing slice and 71 s for the macro read.
+The differential's capacitance exceeds that of one bitline at the hot
+corners. The gate capacitance of the sense amplifier's cross-coupled input
+pair ties each bitline's drain node to the other, and the bitlines, which
+the precharge leaves above VDD, drift back towards it through the
+precharge devices (design notes, "Model slope against the single-bitline
+capacitance").
 
 Circuit fault
 -------------
 
 With ``tests/faults/delay_bias_resistor_short.patch`` applied in a copy of
-the project (``git apply``, ``make netlist``), the model bench at tt gave:
+the project (``git apply``, ``make netlist``), the model bench at tt gave
+the following, on the extracted column of the cell before its resizing and
+with the model's earlier law (the full read current from the wordline's
+half swing):
 
 .. list-table::
    :header-rows: 1
@@ -313,8 +465,11 @@ Controller bench
 ``bist_bench`` (``bench/bist_bench.py``) builds ``rtl/bist.sv``, the model
 and ``bench/bist_tb.sv`` in Icarus and runs each case in its own simulation
 with its own parameter file, ``tests/cases/bist/CASE.params``. The files set
-timing near the model bench's tt figures and make weak cells by lowering
-their read currents against a column offset. A case passes when every
+timing near the model bench's tt figures of the cell before its resizing,
+with a wordline that steps to VDD (``t_wl_ns``) and a fixed SAE to Q, and
+make weak cells by lowering their read currents against a column offset.
+Their differentials are under 12 mV, where the model's default bitline
+table changes them by less than 0.1%. A case passes when every
 check holds; the bench prints one line a case and ``failures``, and a case
 whose simulation stops or prints no verdict counts as a failure.
 
@@ -365,32 +520,86 @@ differential reversed) failed one and seven cases.
 Tests
 -----
 
-``tests/test_model.py`` checks the model's equations on a known answer
-(10 uA for 1 ns into 20 fF gives 500 mV, held against offsets of 499 and
-501 mV of either sign), the access time (``t_sae[5] + t_out``), a cell weak
-on one side, a wordline later than SAE, and that a garbled or missing
-parameter file stops the simulation.
+``tests/test_model.py`` checks the model's equations on known answers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Known answer
+   * - step wordline
+     - 10 uA for 1 ns into 20 fF gives 500 mV, counted +500 for a 1 and
+       -500 for a 0, and reads against offsets of 499 and 501 mV of either
+       sign as it should
+   * - ramp
+     - a current growing linearly from zero at 1 ns to full at 2 ns, read at
+       2.5 ns, gives the same 500 mV, where a law from the wordline's half
+       swing would give 750 mV
+   * - rail
+     - a free swing of 1200 mV gives 1155.85 mV with the current falling to
+       zero from 0.9 VDD, a free swing of 100 V stops at the 1200 mV rail,
+       and a current halved from 0.1 VDD down turns 500 mV into 286.82 mV
+   * - resolve time
+     - with ``tau`` 0.1 ns and the reference read at 500 mV, an input of
+       500/e mV adds 0.1 ns, and one of 816 mV saves 0.049 ns
+   * - metastable input
+     - a differential exactly at the offset reads unknown
+   * - access, weak side, late wordline
+     - access is ``t_sae[5] + t_out``; a cell weak on one side fails only
+       holding that value; a wordline after SAE gives no differential
+   * - parameter file
+     - a garbled, short, out-of-range or missing file stops the simulation
+
+Each case fails when its equation is off by a factor of 2 or has a sign
+reversed (the charge, the swing's sign, the resolve term, the rail's
+exponent, the trapezoid and the bitline-level step were each changed in a
+copy and failed at least one case).
 
 Yield sweep
 -----------
 
 ``make yield-sweep`` draws mismatch samples of the read current
-(``bench/cell_current.sp`` on the extracted bitcell) and of the offset
-(``bench/sa_offset.sp``) through ``bench/yield.toml``, runs the model bench
-at the same corner for the timing, and walks many macros of the model from
-code 7 to code 0 with the controller (``bench/yield_sweep.py``,
-``bench/yield_walk_tb.sv``). ``YIELD_CORNER``, ``YIELD_SAMPLES`` and
-``YIELD_MACROS`` set the corners (with commas), samples and macros; the
-result is ``records/yield_sweep.rst``.
+(``bench/cell_current.sp`` on the bitcell) and of the offset
+(``bench/sa_offset.sp`` on the column) through ``bench/yield.toml``, runs
+the model bench at the same corner for the tables and timing, and walks
+many macros of the model from code 7 to code 0 with the controller
+(``bench/yield_sweep.py``, ``bench/yield_walk_tb.sv``). Every macro at the
+fitted sigmas is walked twice more, with one cell at a random place set to
+50% and then 70% of the nominal read current on both sides, and the record
+gives the share of macros whose lowest passing code is higher with the weak
+cell, with its 95% interval. The differentials in the record (a nominal
+cell, the gain per code, a cell 6 sigma weak) come from the model itself,
+run by ``bench/model_read_tb.sv`` on the same parameters.
 
-It was run at tt only, with 200 samples of each block bench and 1000
-macros. Every macro passed codes 7 to 1 and failed code 0, at the fitted
-sigmas and at sigmas two standard errors wider, so the failing fraction at
-code 1 is below 0.3% (95% bound) and code 0 fails because the wordline
-reaches half swing after SAE. At code 1 a cell whose weaker side is
-6 sigma low still gives 91 mV, 12.6 offset sigmas. The linear law of the
-model overstates the differential where the bitline swings far (it is
-discharged within 0.6 ns of the wordline at tt). No transistor bench reads
-the macro below code 3, so the model's pass at codes 2 and 1 is not
-checked against transistors.
+.. list-table::
+   :header-rows: 1
 
+   * - Variable
+     - Default
+     - Meaning
+   * - ``YIELD_CORNER``
+     - ``tt``
+     - corners, with commas (``tt,ss,ff,sf,fs``)
+   * - ``YIELD_SAMPLES``
+     - 200
+     - mismatch samples of each block bench
+   * - ``YIELD_MACROS``
+     - 1000
+     - macros walked at each corner
+   * - ``SIM_FLAGS``
+     -
+     - ``--schematic`` while ``build/layout`` holds an older cell
+
+The result is ``records/yield_sweep.rst``. A walk takes about 0.26 CPU s,
+so 1000 macros take about 17 CPU minutes a corner beside the samples.
+
+A run with 20 samples of each block bench and 20 macros at tt, on the
+schematics of commit ``bfd0051`` with the model of this section, passed
+every macro at codes 7 to 2 and failed every one at code 1, where SAE
+comes at the wordline's 20% point and the nominal differential is 0.2 mV.
+At code 2 the nominal differential is 44.3 mV and a cell 6 sigma weak
+(6.71 uA) gives 35.1 mV, 6.6 offset sigmas, so neither weak cell stopped a
+walk a code higher. The model is 44 mV optimistic at code 2 at tt against
+the transistor slice (Results), so this pass at code 2 does not hold on
+transistors. ``records/yield_sweep.rst`` still holds the sweep of the cell
+before its resizing until the full sweep is run again at every corner.
