@@ -130,8 +130,8 @@ class Bench:
             if fields[2].lower() != wordline:
                 continue
             values = {key.lower(): float(number) for key, number in re.findall(r"(?i)\b(ng|m)=([\d.]+)\b", line)}
-            for key, number, unit in re.findall(r"(?i)\b([wl])=([\d.e+-]+)(u?)", line):
-                values[key.lower()] = float(number) * (1 if unit else 1e6)
+            for key, number, unit in re.findall(r"(?i)\b([wl])=([\d.]+(?:e[-+]?\d+)?)([un]?)", line):
+                values[key.lower()] = float(number) * {"u": 1, "n": 1e-3, "": 1e6}[unit.lower()]
             fingers = int(round(values.get("ng", 1))) * int(round(values.get("m", 1)))
             gates.append((columns * values["w"] * values.get("m", 1), values["l"], columns * fingers))
         if not gates:
