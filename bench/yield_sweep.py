@@ -15,8 +15,10 @@ SAMPLES = ROOT / "build/signoff/yield.sim.{bench}/spec/{bench}"
 TIMING = ROOT / "build/signoff/alder_margin.sim.model/spec/model/{corner}/model_access.params"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
-# the model bench's lines that do not depend on mismatch
-TIMING_KEYS = ("vdd_v", "wordline_ns", "read_shape", "bitline_shape", "t_sae_ns", "t_out_ns", "tau_ns", "c_bl_ff")
+# The model bench's lines that do not depend on mismatch. Its nominal read current stays, because the
+# resolve time is reckoned from the nominal read; the cell lines of each macro come after it.
+NOMINAL_KEYS = ("vdd_v", "wordline_ns", "read_shape", "bitline_shape", "t_sae_ns", "t_out_ns", "tau_ns", "c_bl_ff",
+                "i_read_ua")
 
 # read currents of the weak cell, as fractions of the nominal read current
 WEAK = (0.5, 0.7)
@@ -50,8 +52,8 @@ def timing(corner):
     if not path.is_file():
         raise SweepError(f"no model parameters at {corner} ({path}); run the model bench there first")
     kept = {line.split()[0]: line for line in path.read_text().splitlines()
-            if line.split()[:1] and line.split()[0] in TIMING_KEYS}
-    missing = [key for key in TIMING_KEYS if key not in kept]
+            if line.split()[:1] and line.split()[0] in NOMINAL_KEYS}
+    missing = [key for key in NOMINAL_KEYS if key not in kept]
     if missing:
         raise SweepError(f"{path} lacks {', '.join(missing)}")
     return kept
@@ -178,8 +180,9 @@ def main():
         "sense-amplifier offsets, are drawn from Gaussians fitted to mismatch samples of the block",
         f"benches (``bench/yield.toml``: ``cell_current`` on the {view} bitcell, ``sa_offset`` on",
         f"the {view} column). The wordline, read-current and bitline tables, sense-enable and output",
-        "timing, regeneration time and bitline capacitance are the model bench's at the same corner,",
-        "without mismatch. The controller walks every macro from code 7 down to code 0",
+        "timing, regeneration time, bitline capacitance and the nominal read current that the resolve",
+        "time is reckoned from are the model bench's at the same corner, without mismatch. The",
+        "controller walks every macro from code 7 down to code 0",
         f"(``bench/yield_walk_tb.sv``), {args.macros} macros a corner, seed {args.seed}. A macro passes",
         "a code when its walk passed that code and every code above it. Every differential below comes",
         "from the model's own equations.",

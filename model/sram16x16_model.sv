@@ -35,7 +35,7 @@ module sram16x16_model (
     // read current of each cell, indexed [row][column][value held]
     real i_cell [16][16][2];
 
-    // latch input of the read on which t_out was taken (mV)
+    // nominal differential of the read on which t_out was taken (mV)
     real reference_mv;
 
     // differential at SAE of the last read, per column (mV, bl minus blb)
