@@ -354,10 +354,10 @@ Model bench lost the wordline at code 0
 On the resized cell (schematic, tt) the model bench stopped in its timing
 slice: the wordline's half swing was measured on every read, and at code 0
 SAE took WLEN down before the wordline got there. The longer access devices
-load the wordline with about twelve times the gate charge of the old ones, and
-the wordline now takes 0.58 ns from 10% to 90% at tt. The bench takes the
-wordline's rise from the first two reads (codes 5 and 6), where it rises
-whole, and the model integrates the read current over that rise.
+load the wordline with about twelve times the gate charge of the old ones,
+and the wordline now takes 0.58 ns from 10% to 90% at tt. The bench takes
+the wordline's rise from the first two reads (codes 5 and 6), where it
+rises whole, and the model integrates the read current over that rise.
 
 Model slope against the single-bitline capacitance
 --------------------------------------------------
@@ -369,31 +369,31 @@ tt, 44.7% at ff and 28.2% at fs (schematic). A source of 5 uA on ``bl`` of
 one column at ff, with ``blb`` floating after the precharge let go, moved
 ``blb`` by 29% of ``bl``'s swing. The gate capacitance of the sense
 amplifier's cross-coupled input pair ties the two drain nodes, and through
-the isolation devices the two bitlines: with the pair taken out of a copy
-of the sense amplifier the single-bitline capacitance fell from 12.7 to
-9.0 fF and the differential's from 18.0 to 10.6 fF, while taking out the
-equalizer changed neither. The precharge also leaves both bitlines 57 to
-76 mV above VDD when it turns off, and at the hot corners they drift back
-towards VDD through the precharge devices during the read. The model
-bench now takes ``C_BL`` from the rate of the differential under the
-nominal read current with the other bitline floating (the ``bitline_pair``
-deck), which carries both effects. The slope error is then 1.7 to 7.4% at
-the five corners.
+the isolation devices the two bitlines. Under that current the swing of
+``bl`` alone gave 12.7 fF and the differential 18.0 fF; with the pair taken
+out of a copy of the sense amplifier they gave 9.0 and 10.6 fF, and with
+the equalizer taken out 13.3 and 17.8 fF. The precharge also leaves both
+bitlines 57 to 76 mV above VDD when it turns off, and at the hot corners
+they drift back towards VDD through the precharge devices during the read.
+The model bench now takes ``C_BL`` from the rate of the differential under
+the nominal read current with the other bitline floating (the
+``bitline_pair`` deck), which carries both effects. The slope error is then
+1.7 to 7.4% at the five corners.
 
 Code 2 reads against the cell at ff and fs
 ------------------------------------------
 
-In the model bench's timing slice on the schematic, the differential at
-SAE for code 2 points away from the stored value by 23.9 mV at ff and
-14.1 mV at fs, and is 0.4 mV at tt. When the wordline rises, the channel
-of the reading access device forms (its source is the cell's low node) and
-couples the wordline into the reading bitline, which at ff rose 45 mV
-against the other bitline's 20 mV before its cell current took over. The
-access device of 0.15 by 2.5 um holds about twelve times the gate charge of the
-old one, against a bitline of 12 fF without wire. The model has no such
-term, so it is 28 to 44 mV optimistic at code 2 at every corner, and the
-slope check leaves the term out. No fix is made in the model. The reshaped
-ladder moves code 0 to about 0.1 ns after the wordline's half swing, where
-this kick still falls inside the first codes, so the ladder bench should
-check the nominal differential at codes 1 and 2 on transistors at ff and fs
-before the walk's floor is chosen.
+In the model bench's timing slice on the schematic, the differential at SAE
+for code 2 points away from the stored value by 23.9 mV at ff and 14.1 mV
+at fs, and is 0.4 mV at tt. When the wordline rises, the channel of the
+reading access device forms (its source is the cell's low node) and couples
+the wordline into the reading bitline, which at ff rose 45 mV against the
+other bitline's 20 mV before its cell current took over. The access device
+of 0.15 by 2.5 um holds about twelve times the gate charge of the old one,
+against a bitline of 12 fF without wire. The model has no such term, so it
+is 28 to 44 mV optimistic at code 2 at every corner, and the slope check
+leaves the term out. No fix is made in the model. The reshaped ladder moves
+code 0 to about 0.1 ns after the wordline's half swing, where this kick
+still falls inside the first codes, so the ladder bench should check the
+nominal differential at codes 1 and 2 on transistors at ff and fs before
+the walk's floor is chosen.
