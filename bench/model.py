@@ -448,35 +448,39 @@ vclk clk_src 0 pulse(0 {{vdd}} 5n 50p 50p 4.95n 10n)
 xclkbuf clk clk_src vdrv 0 sg13g2_buf_4
 
 * inputs launched at the falling edge, through kit buffers and the macro's input latches;
-* a1 to a3 and D stay low, so their latches are left out and counted in the gate load below
+* a1 to a3 stay low, so their latches are left out and counted with the data-latch gate in the
+* gate load below; the data latches open only before a write
 {sources}
 {latches}
-xopenn 0 lat_open 0 0 sg13_lv_nmos w=6.65u l=0.13u ng=19 m=1
-xopenp vdd lat_open vdd vdd sg13_lv_pmos w=8.55u l=0.13u ng=19 m=1
-clat lat_open 0 12f
+xopenn 0 lat_open 0 0 sg13_lv_nmos w=1.55u l=0.13u ng=4 m=1
+xopenp vdd lat_open vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=4 m=1
+clat lat_open 0 5f
 
 .nodeset v(lat_open)={{vdd}} v(wlen)=0 v(en)=0 v(we)=0 v(code0)={{vdd}} v(code1)=0 v(code2)={{vdd}}
 
 xtiming clk en we tap pre_n wlen wen rstart sae lat_open vdd 0 timing_control
 xdelay en rstart code0 code1 code2 tap vdd 0 delay_line
-cwlen wlen 0 15f
+cwlen wlen 0 6f
 
 * The decoder's path to rows 0 and 1 with A1 to A3 low, as spice/decoder.spice wires it: every
-* predecoder, the NOR and wordline driver of rows 0 and 1, and the NOR inputs of the other rows on the
+* predecoder, the NOR and wordline driver of rows 0 and 1, the other drivers' wlen gates, and the NOR inputs of the other rows on the
 * three predecoded lines that switch. The other wordlines stay low.
 xbuf0 a0 a0_t a0_c vdd 0 addr_buf
-xpa0 a0_c vdd wlen pa_n0 vdd 0 predecode_nand3
-xpa1 a0_t vdd wlen pa_n1 vdd 0 predecode_nand3
-xpa2 a0_c 0 wlen pa_n2 vdd 0 predecode_nand3
-xpa3 a0_t 0 wlen pa_n3 vdd 0 predecode_nand3
-xpb0 vdd vdd wlen pb_n0 vdd 0 predecode_nand3
-xpb1 0 vdd wlen pb_n1 vdd 0 predecode_nand3
-xpb2 vdd 0 wlen pb_n2 vdd 0 predecode_nand3
-xpb3 0 0 wlen pb_n3 vdd 0 predecode_nand3
+xpa0 a0_c vdd pa_n0 vdd 0 predecode_nand2
+xpa1 a0_t vdd pa_n1 vdd 0 predecode_nand2
+xpa2 a0_c 0 pa_n2 vdd 0 predecode_nand2
+xpa3 a0_t 0 pa_n3 vdd 0 predecode_nand2
+xpb0 vdd vdd pb_n0 vdd 0 predecode_nand2
+xpb1 0 vdd pb_n1 vdd 0 predecode_nand2
+xpb2 vdd 0 pb_n2 vdd 0 predecode_nand2
+xpb3 0 0 pb_n3 vdd 0 predecode_nand2
 xrow0 pa_n0 pb_n0 sel0 vdd 0 row_nor2
 xrow1 pa_n1 pb_n0 sel1 vdd 0 row_nor2
-xdrv0 sel0 wl0 vdd 0 wl_driver
-xdrv1 sel1 wl1 vdd 0 wl_driver
+xdrv0 sel0 wlen wl0 vdd 0 wl_driver
+xdrv1 sel1 wlen wl1 vdd 0 wl_driver
+* wlen gates of the other fourteen wordline drivers
+xdrvenn 0 wlen 0 0 sg13_lv_nmos w=14u l=0.13u ng=14 m=1
+xdrvenp vdd wlen vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=14 m=1
 xpa0n 0 pa_n0 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=3 m=1
 xpa0p vdd pa_n0 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=3 m=1
 xpa1n 0 pa_n1 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=3 m=1
