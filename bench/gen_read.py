@@ -106,8 +106,9 @@ def main():
                          f"v(xmacro.xcore.xcol{column}.qb{row})={'0' if (row + column) % 2 else '{vdd}'}"
                          for row in range(16))
         print(f".ic {cells}")
-        # the extracted column is flat, so its sense amplifier's nets are xsense_*; with the
-        # schematic column these nodes do not exist and the run stops
+        # The extracted column is flat, so its sense amplifier's nets are xsense_*. Under signoff a
+        # missing extraction stops the run; ngspice alone only warns about these nodes and runs the
+        # schematic column, which has no wire loads.
         print(f".ic v(xmacro.xcore.xcol{column}.xsense_hold_q)=0 v(xmacro.xcore.xcol{column}.xsense_hold_qn)={{vdd}}")
     print()
     print(".save v(clk) i(vdd) v(xmacro.xcore.sae) " + " ".join(f"v(q{b})" for b in range(16)))
