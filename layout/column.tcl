@@ -289,13 +289,18 @@ proc draw_sense_amp {} {
     core::hwire m2 $x_blb [expr {$width - $x_bl}] $y_iso 0.2
     bitlines $y_iso 0
     set y_jog [expr {$y_iso - 0.55}]
-    foreach {x_contact x_track} [list [expr {$x_iso_l + [core::pitch $iso_l]}] $x_sa \
-            [expr {$width - $x_edge}] $x_sab] {
+    set x_drain [expr {$x_iso_l + [core::pitch $iso_l]}]
+    set x_drain_b [expr {$width - $x_edge}]
+    foreach {x_contact x_track} [list $x_drain $x_sa $x_drain_b $x_sab] {
         core::vwire m1 $x_contact $y_iso $y_jog
         core::hwire m1 $x_contact $x_track $y_jog
         core::via 1 $x_track $y_jog
         core::landing $x_track $y_jog
     }
+    # The isolation devices face the same way, so sab's drain repeats sa's one device over while
+    # the tracks are mirrored, and only sa's jog would run inward beside the vdd rail and under a
+    # bitline contact. The sab jog reaches inward by the same length to match it.
+    core::hwire m1 [expr {$x_drain_b - ($x_drain - $x_sa)}] $x_drain_b $y_jog
 
     # vdd rail
     set y_rail1 [expr {$y_jog - 0.15 - 0.18 - 0.12}]
@@ -352,10 +357,11 @@ proc draw_sense_amp {} {
     set step [core::pitch $finger_a 90]
     set reach [dict get [core::measure $finger_a 90] px]
     set island [expr {2 * $step + 0.3 + 0.21}]
+    set gap [expr {$island - 2 * $step}]
     set y_first [expr {$well_bottom - 0.31 - $step - 0.15}]
     set k 0
     foreach role {dummy A B B A dummy} {
-        set y [expr {$y_first - $k * $island}]
+        set y [expr {$y_first - $k * $island - ($k > 0 ? $gap : 0)}]
         set drain [expr {$y + $step}]
         set source [expr {$y - $step}]
         switch $role {
@@ -400,6 +406,14 @@ proc draw_sense_amp {} {
         set y_last $source
     }
 
+    # Every drain row faces the source row of the finger above it, except the first A's, which
+    # would face the upper dummy's vdd row. A bare Metal1 strip on tail, cut like a source row,
+    # is drawn above that drain so that sa sees as much tail as sab does.
+    set y_guard [expr {$y_first - $step - $gap}]
+    set row [expr {[finger MNINL] / 2.0 - 0.07}]
+    core::rect m1 [expr {$middle - $row}] [expr {$y_guard - 0.15}] [expr {$middle + $row}] [expr {$y_guard + 0.15}]
+    core::via 1 $middle $y_guard vert
+
     # tail, its middle contact on the track
     # vss leaves the outer contacts on Metal2, because the gate contacts below leave no room on Metal1
     set tail [nmos MNTAIL nf [lindex $::size(MNTAIL) 2] botc 1]
@@ -416,7 +430,7 @@ proc draw_sense_amp {} {
     core::via 1 $middle $y_tail
     core::landing $middle $y_tail
     core::vwire m1 [expr {$middle + $tail_step}] $y_last $y_tail
-    core::vwire m2 $middle [expr {$y_first - $island - $step}] $y_tail 0.2
+    core::vwire m2 $middle $y_guard $y_tail 0.2
     set y_rail2 [expr {$y_gate - 0.55}]
     foreach x [list [expr {$middle - $tail_step}] [expr {$middle + $tail_step}]] {
         core::via 1 $x $y_tail vert
