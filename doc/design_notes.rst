@@ -470,3 +470,95 @@ code 0 to about 0.1 ns after the wordline's half swing, where this kick
 still falls inside the first codes, so the ladder bench should check the
 nominal differential at codes 1 and 2 on transistors at ff and fs before
 the walk's floor is chosen.
+
+Sense-amplifier offset after the column redraw
+----------------------------------------------
+
+The redrawn column slice (loads ABBA, isolation pair in one orientation,
+input-pair dummies on the supplies) gave a systematic sense-amplifier offset
+of -15.7 mV on the extraction at tt without mismatch, and a mean of
+-14.7 mV over the 30 samples of the column's sign-off run, against 0.23 mV
+on the schematic. The devices on ``sa`` and ``sab`` were extracted with the
+same sizes and diffusion, but their wiring capacitance differed. Tail falls
+by about 0.9 V when SAE rises, so its coupling counts most. In a copy of the
+extracted netlist, setting the couplings of ``sab`` equal to those of ``sa``
+moved the nominal offset to +0.25 mV. The tail coupling accounted for about
+6 mV, the supply coupling for about 7.5 mV and the sae and bitline coupling
+for about 2.5 mV.
+
+Two parts of the drawing caused it:
+
+- Each drain row of the input pair lies 0.21 um below the Metal1 of the row
+  above it. Because every drain is above its source, that row is a tail
+  source for both B fingers and for the lower A. The upper A's drain faced
+  the upper dummy's vdd row once the dummies left tail, so ``sab`` had one
+  more drain row beside tail than ``sa``. The tail track on Metal2 also
+  started below the upper A's drain and crossed two ``sab`` drain rows but
+  only one ``sa`` drain row.
+- Both isolation devices have the bitline on the left, so the drain of the
+  left device is on its inner side. Its Metal1 jog to the ``sa`` track ran
+  0.57 um beside the vdd rail and under the ``bl`` contact, near the sae
+  strap, while the drain of the right device sits next to the ``sab`` track.
+
+A Metal1 strip on tail, cut like a source row, is now drawn 0.51 um above
+the upper A's drain, and the upper dummy is moved up by the same distance,
+so every drain row faces a tail row at the same spacing. The tail track
+starts at that strip and crosses all four drain rows. The ``sab`` jog reaches
+inward from its drain as far as the ``sa`` jog does. The ABBA order, the
+current direction, the loads, the isolation orientation and the supply
+dummies are unchanged. Extracted couplings in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - ``sa`` before
+     - ``sab`` before
+     - ``sa`` after
+     - ``sab`` after
+   * - tail
+     - 0.772
+     - 0.969
+     - 1.053
+     - 1.038
+   * - vdd and vss
+     - 3.281
+     - 3.013
+     - 3.104
+     - 3.123
+   * - ``bl`` and ``blb``
+     - 0.131
+     - 0.102
+     - 0.131
+     - 0.140
+   * - sae
+     - 0.117
+     - 0.104
+     - 0.116
+     - 0.117
+
+Offsets at tt on the extracted column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - nominal, no mismatch
+     - -15.7 mV
+     - +1.17 mV
+   * - column sign-off, 30 samples
+     - mean -14.7 mV, sigma 6.0 mV
+     - mean +3.31 mV, sigma 6.56 mV
+
+After the change the nominal offset is +1.17 mV at every corner, against
+0.23 mV on the schematic (-0.23 mV at ss), and the bench's bisection steps by
+0.47 mV. The model bench's offset deck on the macro's configuration, which simulates the
+same extraction, gave -16.2 mV before and 1.17 mV after at tt. The
+30-sample mean carries about 1.2 mV of standard error, and the schematic
+column gave -1.28 mV with the same seed, from other draws because the draws
+follow the netlist's order. The slice is 0.51 um taller, and the tail wiring
+rose from 2.58 fF to 3.21 fF, of which 0.22 fF is to the upper dummy's vdd
+row. That adds about 0.01 pJ to a read of sixteen columns. The upper dummy's
+gate is now 1.65 um from the upper A's gate instead of 1.14 um.
