@@ -410,8 +410,8 @@ proc draw_sense_amp {} {
     # would face the upper dummy's vdd row. A bare Metal1 strip on tail, cut like a source row,
     # is drawn above that drain so that sa sees as much tail as sab does.
     set y_guard [expr {$y_first - $step - $gap}]
-    set row [expr {[finger MNINL] / 2.0 - 0.07}]
-    core::rect m1 [expr {$middle - $row}] [expr {$y_guard - 0.15}] [expr {$middle + $row}] [expr {$y_guard + 0.15}]
+    set half_row [expr {[finger MNINL] / 2.0 - 0.07}]
+    core::rect m1 [expr {$middle - $half_row}] [expr {$y_guard - 0.15}] [expr {$middle + $half_row}] [expr {$y_guard + 0.15}]
     core::via 1 $middle $y_guard vert
 
     # tail, its middle contact on the track
