@@ -28,6 +28,9 @@ drivers' enables, two
 gates from CLK} 385 2535 0 0 0.2 0.2 {}
 T {opens only after WLEN
 has fallen} 1185 2535 0 0 0.2 0.2 {}
+T {the selected tap, not SAE,
+ends the wordline, so it falls
+with SAE (14 ps after at tt)} 665 2855 0 0 0.2 0.2 {}
 T {latch enable buffer} 1785 2560 0 0 0.2 0.2 {}
 T {9 input latches and
 the data-latch gate} 2085 2560 0 0 0.2 0.2 {}
@@ -349,5 +352,5 @@ C {devices/lab_pin.sym} 480 1660 0 0 {name=l16 lab=ce_b}
 C {devices/lab_pin.sym} -200 2360 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -200 3040 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 180 2560 0 0 {name=l19 lab=ce_b}
-C {devices/lab_pin.sym} 180 2660 0 0 {name=l20 lab=sae}
+C {devices/lab_pin.sym} 180 2660 0 0 {name=l20 lab=tap}
 C {devices/lab_pin.sym} 980 2560 0 0 {name=l21 lab=clk}
