@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification, the plan and the locked limits, and who worked concrete cases
 through it by hand. A second review of the plan added cases 10 and 11, and a
-review of the first-cut macro added cases 12 to 19. Each
+review of the first-cut macro added cases 12 to 19. A review of the drawn
+macro added cases 20 to 27, and a review of the sized read that answers them
+added cases 28 to 32. Each
 fault below is fixed in the circuits or the controller, and the last column
 names the test or run that covers it. A run named as pending is listed in
 ``signoff/pending`` until it exists.
@@ -235,3 +237,102 @@ names the test or run that covers it. A run named as pending is listed in
      - The yield sweep takes its spreads from a few hundred mismatch
        samples of the block benches.
      - ``make yield-sweep`` at tt, recorded in ``records/yield_sweep.rst``
+   * - 20
+     - The screen finds only nearly open cells. The cell gave 53.6 uA into
+       24.4 fF, so one 275 ps code step added about 600 mV, and at ss the
+       nominal differential at SAE was 29 mV at code 1 and 652 mV at code 2.
+     - high
+     - The read current is sized with the code ladder: access devices of
+       0.15/2.5 um for 8.4 uA at tt, the ladder placed on the wordline.
+     - ``ladder`` bench on one extracted column slice (differential at SAE
+       and its growth per code, held to 50 to 100 mV a code over codes 1
+       to 5 at tt and ss); the yield sweep's stop-a-code-higher figures
+   * - 21
+     - Read energy 2.12 pJ at tt against 2 pJ, with the bitline swung to the
+       rail and the wordline falling 0.5 ns after SAE.
+     - high
+     - Sized read current, the wordline gated at its driver and ended by the
+       selected delay tap, the data latches shut on reads, the tail dummy
+       drawn off the tail net.
+     - ``energy`` row on the extracted column; ``doc/attempts/energy-7.rst``
+       to ``energy-10.rst``
+   * - 22
+     - The model's access was the transistor SAE time plus its output delay,
+       so model_agreement could not test its bitline law, which was 1.5 to
+       2.7 times optimistic at code 1 and not limited by the rail.
+     - high
+     - The model integrates the read current over the wordline's own rise,
+       limits the swing by the rail and times the latch from its input.
+     - ``model`` bench prints the growth of the differential from code 2 to
+       code 4 on its transistor slice and in the model at every corner; the
+       project's ``model_slope`` row holds their difference to 15%
+   * - 23
+     - The latch loads were two islands with opposite current directions and
+       no dummies, and the isolation pair was mirrored.
+     - medium
+     - Loads drawn ABBA with every source above its drain, the isolation
+       pair in one orientation. The first such drawing had a systematic
+       offset of -15.7 mV from uneven wiring on sa and sab, mended by a
+       tail strip above the first drain and matched jogs (design notes).
+     - column DRC and LVS; ``sa_offset`` on the extraction; nominal offset
+       +1.17 mV at tt (``signoff sim signoff/column.toml sa_offset
+       --samples 0``); the column picture
+   * - 24
+     - The offset sigma at tt on one extraction with the same seeds was
+       7.24 mV in the column's configuration and 5.57 mV in the macro's,
+       and the datasheet quoted the lower figure.
+     - medium
+     - Quote the larger figure with its sample count and standard error.
+     - pending: the datasheet's integration figures
+   * - 25
+     - With EN 1 ns ahead of a first read at ss, 0 C, SAE fired 0.59 ns late
+       and the datasheet did not state the penalty.
+     - low
+     - State the penalty from a read-bench case.
+     - pending: the datasheet's integration figures
+   * - 26
+     - The project's rules script had a passing and a failing layout for
+       only 4 of its 11 rules.
+     - medium
+     - A case pair for every rule.
+     - pending: tests of the rules script
+   * - 27
+     - The read bench generator's comment said that a run without the
+       extracted column stops, which holds only under signoff.
+     - low
+     - The comment now says what happens in each case.
+     - none beyond signoff's failure on a missing layout
+   * - 28
+     - With no threshold but each column's offset, a half-current cell and a
+       nominal one pass and fail the same codes at tt, so a target that a
+       half-current cell fails a code higher cannot be met.
+     - high
+     - The screen's guarantee is its two-code guard band, and the yield
+       sweep reports how often one weak cell stops the walk a code higher.
+     - ``make yield-sweep`` at every corner (``records/yield_sweep.rst``)
+   * - 29
+     - Code 0 fired 0.21 ns before the wordline reached 50% at tt, so with
+       the wordline gated by SAE it would never open.
+     - high
+     - Code 0 placed after the wordline at tt and steps of about 220 ps.
+     - ``delay_line`` bench at every corner and crossing; ``ladder`` bench
+   * - 30
+     - An agreement taken on the differential at code 1 tests the skew of
+       two paths, not the bitline law.
+     - medium
+     - Agreement on the growth from code 2 to code 4.
+     - the ``model`` bench's slope figure (case 22)
+   * - 31
+     - The CPU table booked the screen at 90 minutes and totalled 200
+       exactly, while it takes 110 and the sized read adds runs.
+     - high
+     - The table is based on measured runs, and the new benches run on one
+       column slice.
+     - ``doc/cpu_time.rst`` from a clean-clone CI run
+   * - 32
+     - At 15 uA each code gains 169 to 203 mV and code 5 reaches 0.69 VDD.
+     - medium
+     - Read current of 6.5 to 10 uA from an access device of 0.15 by 2 to
+       3 um.
+     - the ``model`` bench's read current: 8.41 uA at tt on the extracted
+       column
