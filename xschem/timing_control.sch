@@ -30,7 +30,7 @@ T {opens only after WLEN
 has fallen} 1185 2535 0 0 0.2 0.2 {}
 T {the selected tap, not SAE,
 ends the wordline, so it falls
-with SAE (14 ps after at tt)} 665 2855 0 0 0.2 0.2 {}
+with SAE (51 ps after at tt)} 665 2855 0 0 0.2 0.2 {}
 T {latch enable buffer} 1785 2560 0 0 0.2 0.2 {}
 T {9 input latches and
 the data-latch gate} 2085 2560 0 0 0.2 0.2 {}
@@ -316,7 +316,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MNSAE l=0.13u w=2.0u ng=1 m=1
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2560 0 0 {name=MPWL0 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2660 0 0 {name=MPWL1 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2790 0 0 {name=MNWL0 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2790 0 0 {name=MNWL1 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2790 0 0 {name=MNWL1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1660 0 0 {name=MPWN0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=MPWN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1890 0 0 {name=MNWN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
