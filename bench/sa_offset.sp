@@ -45,9 +45,8 @@ let trial = 0
 while trial < 8
   let middle = (low + high) / 2
   * alter sets the two sources without the reset that alterparam needs, which loaded the circuit
-  * again on every trial; a 200 ps cap in place of 50 ps left the latch edge to the truncation
-  * error control (27 of 30 samples the same at tt and 28 of 30 at ss, the rest one bisection step
-  * apart, doc/speed_settings.rst)
+  * again on every trial. The step is capped at 100 ps: at 200 ps one trial near the latch's
+  * balance point stopped with 'timestep too small' on the redrawn column (fs, sample 17).
   let vlow = vfull - abs(middle)
   if middle > 0
     alter vbl dc = $&vfull
@@ -56,7 +55,7 @@ while trial < 8
     alter vbl dc = $&vlow
     alter vblb dc = $&vfull
   end
-  tran 10p 3.4n 0 200p
+  tran 10p 3.4n 0 100p
   meas tran qout find v(q) at=3.3n
   if qout > vh
     let high = middle
