@@ -98,9 +98,12 @@ meas tran delay_c7 trig v(clk) val=$&half rise=16 targ v(sae) val=$&half rise=1 
 * first read after EN, and bias settling
 meas tran first_read trig v(clk) val=$&half rise=1 targ v(sae) val=$&half rise=1 td=5n
 meas tran nbias_final find v(xdelay.nbias) at=4.9n
-let settled = 0.98 * nbias_final
 meas tran en_rise when v(en)=$&half rise=1
-meas tran bias_at when v(xdelay.nbias)=$&settled rise=1
+
+* nbias rests at VDD while EN is low and falls to its level after EN, so it is settled once
+* it passes 2% above its final value
+let settled = 1.02 * nbias_final
+meas tran bias_at when v(xdelay.nbias)=$&settled fall=1
 
 let delays = vector(8)
 let delays[0] = delay_c0

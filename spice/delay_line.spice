@@ -1,9 +1,12 @@
 .subckt delay_line en rstart code0 code1 code2 tap vdd vss
 xbias en nbias pbias vdd vss delay_bias
 
-* stage 1 has rstart as its input, so it resets through its input PMOS and keeps
-* its rstart gate high; otherwise both stack devices switch together and its step is long
-xstage1 rstart tap1 vdd nbias pbias vdd vss delay_stage
+* code 0 waits for the selected wordline: a chain of stacked gates follows the decoder's own
+* gate delays over the corners, which a starved stage (set by the resistor) would not, and
+* a replica wordline would charge another 32 access gates every read
+xoffset rstart start vdd vss delay_offset
+
+xstage1 start tap1 rstart nbias pbias vdd vss delay_stage
 xstage2 tap1 tap2 rstart nbias pbias vdd vss delay_stage
 xstage3 tap2 tap3 rstart nbias pbias vdd vss delay_stage
 xstage4 tap3 tap4 rstart nbias pbias vdd vss delay_stage
@@ -12,10 +15,10 @@ xstage6 tap5 tap6 rstart nbias pbias vdd vss delay_stage
 xstage7 tap6 tap7 rstart nbias pbias vdd vss delay_stage
 
 * gates of a missing eighth stage, so the last step sees the same load
-xdummyn vss tap7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xdummyn vss tap7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xdummyp vdd tap7 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 
-xmux rstart tap1 tap2 tap3 tap4 tap5 tap6 tap7 code0 code1 code2 tap vdd vss tap_mux
+xmux start tap1 tap2 tap3 tap4 tap5 tap6 tap7 code0 code1 code2 tap vdd vss tap_mux
 
 * wire estimates, not drawn yet
 cnbias nbias vss 5f

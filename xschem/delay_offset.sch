@@ -1,0 +1,161 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {stacks of two minimum-length devices, as in the
+decoder's NAND3, NOR2 and NAND2, so the chain's
+gate delay follows the wordline path over the corners;
+six stages put code 0 about 70 ps after the
+selected wordline at tt} 85 -445 0 0 0.2 0.2 {}
+T {PMOS 0.3 um,
+NMOS 0.15 um:
+small loads, so the
+chain costs little
+charge a read} 1285 -225 0 0 0.2 0.2 {}
+N -100 -300 1300 -300 {}
+N -100 300 1300 300 {}
+N 120 -230 120 -300 {}
+N 120 -170 120 -150 {}
+N 120 -90 120 0 {}
+N 120 0 120 90 {}
+N 120 150 120 170 {}
+N 120 230 120 300 {}
+N 120 -200 140 -200 {}
+N 140 -200 140 -300 {}
+N 120 -120 140 -120 {}
+N 140 -120 140 -200 {}
+N 120 120 140 120 {}
+N 140 120 140 200 {}
+N 120 200 140 200 {}
+N 140 200 140 300 {}
+N 80 -200 80 -120 {}
+N 80 -120 80 0 {}
+N 80 0 80 120 {}
+N 80 120 80 200 {}
+N -100 0 80 0 {}
+N 320 -230 320 -300 {}
+N 320 -170 320 -150 {}
+N 320 -90 320 0 {}
+N 320 0 320 90 {}
+N 320 150 320 170 {}
+N 320 230 320 300 {}
+N 320 -200 340 -200 {}
+N 340 -200 340 -300 {}
+N 320 -120 340 -120 {}
+N 340 -120 340 -200 {}
+N 320 120 340 120 {}
+N 340 120 340 200 {}
+N 320 200 340 200 {}
+N 340 200 340 300 {}
+N 280 -200 280 -120 {}
+N 280 -120 280 0 {}
+N 280 0 280 120 {}
+N 280 120 280 200 {}
+N 120 0 280 0 {}
+N 520 -230 520 -300 {}
+N 520 -170 520 -150 {}
+N 520 -90 520 0 {}
+N 520 0 520 90 {}
+N 520 150 520 170 {}
+N 520 230 520 300 {}
+N 520 -200 540 -200 {}
+N 540 -200 540 -300 {}
+N 520 -120 540 -120 {}
+N 540 -120 540 -200 {}
+N 520 120 540 120 {}
+N 540 120 540 200 {}
+N 520 200 540 200 {}
+N 540 200 540 300 {}
+N 480 -200 480 -120 {}
+N 480 -120 480 0 {}
+N 480 0 480 120 {}
+N 480 120 480 200 {}
+N 320 0 480 0 {}
+N 720 -230 720 -300 {}
+N 720 -170 720 -150 {}
+N 720 -90 720 0 {}
+N 720 0 720 90 {}
+N 720 150 720 170 {}
+N 720 230 720 300 {}
+N 720 -200 740 -200 {}
+N 740 -200 740 -300 {}
+N 720 -120 740 -120 {}
+N 740 -120 740 -200 {}
+N 720 120 740 120 {}
+N 740 120 740 200 {}
+N 720 200 740 200 {}
+N 740 200 740 300 {}
+N 680 -200 680 -120 {}
+N 680 -120 680 0 {}
+N 680 0 680 120 {}
+N 680 120 680 200 {}
+N 520 0 680 0 {}
+N 920 -230 920 -300 {}
+N 920 -170 920 -150 {}
+N 920 -90 920 0 {}
+N 920 0 920 90 {}
+N 920 150 920 170 {}
+N 920 230 920 300 {}
+N 920 -200 940 -200 {}
+N 940 -200 940 -300 {}
+N 920 -120 940 -120 {}
+N 940 -120 940 -200 {}
+N 920 120 940 120 {}
+N 940 120 940 200 {}
+N 920 200 940 200 {}
+N 940 200 940 300 {}
+N 880 -200 880 -120 {}
+N 880 -120 880 0 {}
+N 880 0 880 120 {}
+N 880 120 880 200 {}
+N 720 0 880 0 {}
+N 1120 -230 1120 -300 {}
+N 1120 -170 1120 -150 {}
+N 1120 -90 1120 0 {}
+N 1120 0 1120 90 {}
+N 1120 150 1120 170 {}
+N 1120 230 1120 300 {}
+N 1120 -200 1140 -200 {}
+N 1140 -200 1140 -300 {}
+N 1120 -120 1140 -120 {}
+N 1140 -120 1140 -200 {}
+N 1120 120 1140 120 {}
+N 1140 120 1140 200 {}
+N 1120 200 1140 200 {}
+N 1140 200 1140 300 {}
+N 1080 -200 1080 -120 {}
+N 1080 -120 1080 0 {}
+N 1080 0 1080 120 {}
+N 1080 120 1080 200 {}
+N 920 0 1080 0 {}
+N 1120 0 1300 0 {}
+C {devices/ipin.sym} -100 0 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 1300 0 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -100 -300 0 1 {name=p3 lab=vdd}
+C {devices/iopin.sym} -100 300 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPA0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MPB0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=MNA0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MNB0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MPA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=MPB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=MNA1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MNB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=MPB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 120 0 0 {name=MNA2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MNB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -120 0 0 {name=MPB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MNA3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MNB3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPA4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPB4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MNA4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MNB4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPA5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -120 0 0 {name=MPB5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=MNA5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MNB5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
