@@ -114,7 +114,8 @@ while code < 8
   let window = 4.9n + code * 10n
   meas tran t_clk when v(clk)=$&half rise=$&edge
   meas tran t_sae when v(sae)=$&half rise=1 td=$&window
-  meas tran t_wl when v(wl6)=$&half rise=1 td=$&window
+  let window_end = window + 5n
+  meas tran t_wl when v(wl6)=$&half rise=1 from=$&window to=$&window_end
   meas tran t_wlfall when v(wl6)=$&half fall=1 td=$&window
   meas tran v_bl find v(bl) at=$&t_sae
   meas tran v_blb find v(blb) at=$&t_sae
