@@ -90,7 +90,7 @@ cwen wen 0 37.5f
 + v(lq5)=0 v(lqb5)={vdd} v(lq6)=0 v(lqb6)={vdd} v(lq7)=0 v(lqb7)={vdd} v(lq8)=0 v(lqb8)={vdd}
 + v(lq9)=0 v(lqb9)={vdd} v(lq10)=0 v(lqb10)={vdd} v(lq11)=0 v(lqb11)={vdd} v(lq12)=0 v(lqb12)={vdd}
 + v(lq13)=0 v(lqb13)={vdd} v(lq14)=0 v(lqb14)={vdd} v(lq15)=0 v(lqb15)={vdd}
-.ic v(xcol.xsense.hold_q)=0 v(xcol.xsense.hold_qn)={vdd}
+.ic v(xcol.xsense_hold_q)=0 v(xcol.xsense_hold_qn)={vdd}
 .ic v(lat_open)={vdd} v(wlen)=0 v(en)=0 v(we)=0 v(a0)=0 v(a1)={vdd} v(a2)={vdd} v(a3)=0
 + v(code0)=0 v(code1)=0 v(code2)=0
 

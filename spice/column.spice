@@ -1,4 +1,5 @@
 * column slice: sixteen bitcells, precharge, write driver, sense amplifier
+* the drawn slice, so no wire estimates here: the extraction carries its own
 
 .subckt column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n wen d sae q vdd vss vssa
@@ -25,26 +26,4 @@ xcell15 bl blb wl15 q15 qb15 vdd vssa vss bitcell
 xprecharge bl blb pre_n vdd precharge
 xwrite bl blb d wen vdd vss write_driver
 xsense bl blb sae q vdd vss sense_amp
-
-* wiring of the resized cell, not drawn yet: the bitlines as the first drawn column extracted
-* them, the wordline at the first cut's 0.7 fF a column; only the schematic carries these,
-* because signoff replaces the whole slice by its extraction where a layout is given
-cblwire bl vss 9f
-cblbwire blb vss 9f
-cwl0 wl0 vss 0.7f
-cwl1 wl1 vss 0.7f
-cwl2 wl2 vss 0.7f
-cwl3 wl3 vss 0.7f
-cwl4 wl4 vss 0.7f
-cwl5 wl5 vss 0.7f
-cwl6 wl6 vss 0.7f
-cwl7 wl7 vss 0.7f
-cwl8 wl8 vss 0.7f
-cwl9 wl9 vss 0.7f
-cwl10 wl10 vss 0.7f
-cwl11 wl11 vss 0.7f
-cwl12 wl12 vss 0.7f
-cwl13 wl13 vss 0.7f
-cwl14 wl14 vss 0.7f
-cwl15 wl15 vss 0.7f
 .ends column

@@ -13,8 +13,8 @@ nearly flat with temperature,
 which keeps the ss step near
 1.6 times the tt step} 685 -215 0 0 0.2 0.2 {}
 T {diode, 0.225/0.3, so each
-starve device (0.3/0.3)
-mirrors 1.33 times the
+starve device (0.28/0.3)
+mirrors 1.24 times the
 reference} 685 55 0 0 0.2 0.2 {}
 T {EN switch in the diode's
 source: with EN low no current

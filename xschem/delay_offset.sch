@@ -5,17 +5,20 @@ V {}
 S {}
 E {}
 T {stacks of two minimum-length devices, as in the
-decoder's NAND3, NOR2 and NAND2, so the chain's
-gate delay follows the wordline path over the corners;
-six stages put code 0 about 70 ps after the
-selected wordline at tt} 85 -445 0 0 0.2 0.2 {}
-T {PMOS 0.3 um,
-NMOS 0.15 um:
-small loads, so the
-chain costs little
-charge a read} 1285 -225 0 0 0.2 0.2 {}
-N -100 -300 1300 -300 {}
-N -100 300 1300 300 {}
+decoder's NAND2 and NOR2, so the chain's gate delay
+follows the wordline path over the corners; three
+stacks and an inverter put code 0 about 0.1 ns
+after the selected wordline at tt} 85 -445 0 0 0.2 0.2 {}
+T {PMOS 0.3 um, NMOS 0.15 um:
+small loads, so the chain
+costs little charge a read} 385 -225 0 0 0.2 0.2 {}
+T {sized as a stage's output
+inverter, since it drives
+stage 1 and lane 0 of the
+tap multiplexer as a
+stage drives the next} 785 -225 0 0 0.2 0.2 {}
+N -100 -300 900 -300 {}
+N -100 300 900 300 {}
 N 120 -230 120 -300 {}
 N 120 -170 120 -150 {}
 N 120 -90 120 0 {}
@@ -73,66 +76,20 @@ N 480 -120 480 0 {}
 N 480 0 480 120 {}
 N 480 120 480 200 {}
 N 320 0 480 0 {}
-N 720 -230 720 -300 {}
-N 720 -170 720 -150 {}
+N 720 -150 720 -300 {}
+N 720 -120 740 -120 {}
+N 740 -120 740 -300 {}
+N 720 150 720 300 {}
+N 720 120 740 120 {}
+N 740 120 740 300 {}
 N 720 -90 720 0 {}
 N 720 0 720 90 {}
-N 720 150 720 170 {}
-N 720 230 720 300 {}
-N 720 -200 740 -200 {}
-N 740 -200 740 -300 {}
-N 720 -120 740 -120 {}
-N 740 -120 740 -200 {}
-N 720 120 740 120 {}
-N 740 120 740 200 {}
-N 720 200 740 200 {}
-N 740 200 740 300 {}
-N 680 -200 680 -120 {}
 N 680 -120 680 0 {}
 N 680 0 680 120 {}
-N 680 120 680 200 {}
 N 520 0 680 0 {}
-N 920 -230 920 -300 {}
-N 920 -170 920 -150 {}
-N 920 -90 920 0 {}
-N 920 0 920 90 {}
-N 920 150 920 170 {}
-N 920 230 920 300 {}
-N 920 -200 940 -200 {}
-N 940 -200 940 -300 {}
-N 920 -120 940 -120 {}
-N 940 -120 940 -200 {}
-N 920 120 940 120 {}
-N 940 120 940 200 {}
-N 920 200 940 200 {}
-N 940 200 940 300 {}
-N 880 -200 880 -120 {}
-N 880 -120 880 0 {}
-N 880 0 880 120 {}
-N 880 120 880 200 {}
-N 720 0 880 0 {}
-N 1120 -230 1120 -300 {}
-N 1120 -170 1120 -150 {}
-N 1120 -90 1120 0 {}
-N 1120 0 1120 90 {}
-N 1120 150 1120 170 {}
-N 1120 230 1120 300 {}
-N 1120 -200 1140 -200 {}
-N 1140 -200 1140 -300 {}
-N 1120 -120 1140 -120 {}
-N 1140 -120 1140 -200 {}
-N 1120 120 1140 120 {}
-N 1140 120 1140 200 {}
-N 1120 200 1140 200 {}
-N 1140 200 1140 300 {}
-N 1080 -200 1080 -120 {}
-N 1080 -120 1080 0 {}
-N 1080 0 1080 120 {}
-N 1080 120 1080 200 {}
-N 920 0 1080 0 {}
-N 1120 0 1300 0 {}
+N 720 0 900 0 {}
 C {devices/ipin.sym} -100 0 0 0 {name=p1 lab=in}
-C {devices/opin.sym} 1300 0 0 0 {name=p2 lab=out}
+C {devices/opin.sym} 900 0 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -100 -300 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -100 300 0 1 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPA0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -147,15 +104,5 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MPA2 l=0.13u w=0.3u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=MPB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 120 0 0 {name=MNA2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MNB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPA3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -120 0 0 {name=MPB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MNA3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MNB3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPA4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MPB4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MNA4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MNB4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=MPA5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -120 0 0 {name=MPB5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=MNA5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MNB5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -120 0 0 {name=MPOUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MNOUT l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -18,7 +18,7 @@ during reset} 365 75 0 0 0.2 0.2 {}
 T {starve device at the foot:
 its source stays at vss, so
 firing does not pull nbias;
-0.3/0.3 mirrors 1.33 times
+0.28/0.3 mirrors 1.24 times
 the bias diode} 365 175 0 0 0.2 0.2 {}
 T {threshold above
 mid-supply so x travels
@@ -78,7 +78,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 280 -260 0 0 {name=MPTOP l=0.13u w=0.15u ng=1 m=1
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -160 0 0 {name=MPIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MNIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 100 0 0 {name=MNRST l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 0 0 {name=MNSTARVE l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 200 0 0 {name=MNSTARVE l=0.3u w=0.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -160 0 0 {name=MPOUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNOUT l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -210 0 0 {name=l1 lab=pull}
