@@ -347,3 +347,66 @@ every cell and output latch by ``.ic`` in the read bench's pattern; the sf
 deck of that run then resolved every cell at its operating point and ran
 past 40 ns with no step failure. The controller writes the whole array
 before its first read, so the pattern does not reach any figure.
+
+Delay line: the bias drooped while the stages fired
+---------------------------------------------------
+
+A shorter reference resistor did little for the step: at tt a current 1.5
+times higher moved the step only from 325 ps to 270 ps. During a read, nbias
+fell from 0.526 V to 0.465 V, and the starve device of a firing stage carried
+5 uA against 15 uA at the same bias in DC (delay-line probe deck, tt,
+schematic). The starve device sat next to x, so its source swung from about
+0.37 V to 0 V as each stage fired and pulled nbias down through its gate
+capacitance, and every later stage ran slower. The starve device now sits
+at the foot of the stack (x, input switch, reset switch, starve device,
+vss), its source stays at vss, and nbias moves by less than 7 mV in a read.
+
+Delay line: the ss step 1.8 times the tt step
+---------------------------------------------
+
+With the starve device at the foot and the rhigh reference, the step was
+about 220 ps at tt and 405 ps at ss, so code 5 fired 3.44 ns after CLK at ss,
+later than the 3.15 ns of the first drawn macro (ladder bench, schematic
+column, with the wordline of the first wordline-gated decoder). rhigh
+spreads by 25% between its corners and rises at 0 C (-2300 ppm/K). The
+reference is now rppd, which spreads by 10% and is nearly flat with
+temperature, and the step at ss is about 1.65 times the step at tt. A
+narrower input switch (0.3 um) took a further few percent off the ratio.
+
+Delay line: bias settling doubled
+---------------------------------
+
+The rppd reference settled in 3.06 ns at tt and 3.52 ns at ss after EN,
+against 1.55 ns and 2.30 ns before (delay_line bench, schematic). The starve
+device at the foot has no drain-source voltage while idle, so its whole
+channel capacitance hangs on nbias, and a long rppd adds about 10 fF of its
+own. A 15 fF capacitor from EN to nbias lifted nbias only to 0.35 V, and a
+PMOS switch between the resistor and nbias dropped enough at ss to stretch
+the ss step to 1.75 times tt. The EN switch now sits in the diode's source:
+with EN low no current flows and nbias rests at VDD, and after EN the diode
+pulls it down to its level. With the starve devices and the diode at
+L = 0.3 um the bias settles in 1.44 ns at tt and 1.57 ns at ss.
+
+Code 0 at 0.1 ns after the wordline left it shut at fs
+------------------------------------------------------
+
+Once the selected tap ends the wordline, the wordline rises only until the
+tap has turned WLEN off. With code 0 placed 92 ps after the wordline's 50%
+point at tt, the wordline at fs (1.08 V, 85 C) peaked at 0.50 V and never
+reached half of VDD, because WLEN and the driver rise through slow PMOS
+there (ladder bench, extracted column). The offset chain now rises through
+a narrow PMOS stack in its middle stage and falls through wider NMOS
+stacks, so it slows with the PMOS as the wordline does. Code 0 fires 0.13 ns
+after the wordline at tt, 0.18 ns at fs and 0.24 ns at ss, and the wordline
+passes 50% at every corner.
+
+Ladder bench on the schematic column
+------------------------------------
+
+The schematic column carries no wiring, and on it each code added about
+200 mV at tt. With 9 fF of estimated wire on each bitline it still added
+up to 110 mV at ss, above the 100 mV row, against 70 to 78 mV on the
+redrawn column's extraction. The ladder bench therefore judges the growth
+on the extraction only. It states the sense amplifier's latch under its
+extracted name (xsense_hold_q), because under signoff an ``.ic`` on a node
+that the netlist lacks stops the run.
