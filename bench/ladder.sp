@@ -50,7 +50,8 @@ xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 cq q 0 10f
 
 * the other fifteen columns: their row 6 cells on precharged bitlines, so the wordline sees
-* every access gate as it switches, and the first-cut estimate of 0.7 fF of wordline a column
+* every access gate as it switches, and the wordline wiring of the redrawn column's
+* extraction, 1.5 fF a column
 xload1 vdd vdd wl6 lq1 lqb1 vdd 0 0 bitcell
 xload2 vdd vdd wl6 lq2 lqb2 vdd 0 0 bitcell
 xload3 vdd vdd wl6 lq3 lqb3 vdd 0 0 bitcell
@@ -66,18 +67,18 @@ xload12 vdd vdd wl6 lq12 lqb12 vdd 0 0 bitcell
 xload13 vdd vdd wl6 lq13 lqb13 vdd 0 0 bitcell
 xload14 vdd vdd wl6 lq14 lqb14 vdd 0 0 bitcell
 xload15 vdd vdd wl6 lq15 lqb15 vdd 0 0 bitcell
-cwl6 wl6 0 10.5f
+cwl6 wl6 0 22.7f
 
 * the other fifteen columns on the control lines: gate area of their sense amplifiers
 * (tail, isolation pair, set and reset gates), precharge and write drivers, and the wiring of
-* the drawn column's extraction (sae 4.7 fF and pre_n 1.2 fF a column, wen 2.5 fF estimated)
+* the redrawn column's extraction (sae 4.6, pre_n 1.2 and wen 1.0 fF a column)
 xsaen 0 sae 0 0 sg13_lv_nmos w=18u l=0.13u ng=15 m=1
 xsaep vdd sae vdd vdd sg13_lv_pmos w=19.5u l=0.13u ng=15 m=1
-csae sae 0 70.5f
+csae sae 0 69f
 xpren vdd pre_n vdd vdd sg13_lv_pmos w=18u l=0.13u ng=15 m=1
 cpre pre_n 0 18f
 xwenn 0 wen 0 0 sg13_lv_nmos w=30u l=0.13u ng=30 m=1
-cwen wen 0 37.5f
+cwen wen 0 14.4f
 
 * power-up state: the column's cells alternate, row 6 holds a 0; the load cells hold a 0 too
 .ic v(xcol.q0)=0 v(xcol.qb0)={vdd} v(xcol.q1)={vdd} v(xcol.qb1)=0 v(xcol.q2)=0 v(xcol.qb2)={vdd}
@@ -103,7 +104,6 @@ cwen wen 0 37.5f
 tran 50p 85n 0 200p
 let half = vdd / 2
 let diff = vector(8)
-let sae_at = vector(8)
 let wl_at = vector(8)
 let wl_fall = vector(8)
 let delay = vector(8)
