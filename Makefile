@@ -29,7 +29,7 @@ corners: all
 # each block's shortest bench once at the crossings of the supply, temperature and passive ranges
 CROSSINGS := ss,ff_hot_low,ss_hot_high,ss_res_bcs,ff_res_wcs
 crossings: all
-	signoff sim bench/crossings.toml snm write_trip sa_offset delay_line leakage read --corner $(CROSSINGS) --samples 0
+	signoff sim bench/crossings.toml snm write_trip sa_offset delay_line ladder leakage read --corner $(CROSSINGS) --samples 0
 
 # the full transistor code walk with the controller, recorded with its failures
 margin-scan: all

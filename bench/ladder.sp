@@ -95,7 +95,7 @@ cwen wen 0 14.4f
 .ic v(lat_open)={vdd} v(wlen)=0 v(en)=0 v(we)=0 v(a0)=0 v(a1)={vdd} v(a2)={vdd} v(a3)=0
 + v(code0)=0 v(code1)=0 v(code2)=0
 
-.save v(clk) v(sae) v(wl6) v(bl) v(blb)
+.save v(clk) v(sae) v(wl6) v(bl) v(blb) v(xcol.xsense_reset_n)
 
 * reltol 1e-4 as in the delay_line bench, which put SAE within 1% of Gear
 .option reltol=1e-4
@@ -107,6 +107,7 @@ let diff = vector(8)
 let wl_at = vector(8)
 let wl_fall = vector(8)
 let delay = vector(8)
+let resolved = vector(8)
 
 let code = 0
 while code < 8
@@ -117,12 +118,14 @@ while code < 8
   let window_end = window + 5n
   meas tran t_wl when v(wl6)=$&half rise=1 from=$&window to=$&window_end
   meas tran t_wlfall when v(wl6)=$&half fall=1 td=$&window
+  meas tran t_latch when v(xcol.xsense_reset_n)=$&half fall=1 td=$&window
   meas tran v_bl find v(bl) at=$&t_sae
   meas tran v_blb find v(blb) at=$&t_sae
   let diff[code] = (v_blb - v_bl) * 1e3
   let delay[code] = (t_sae - t_clk) * 1e12
   let wl_at[code] = (t_wl - t_clk) * 1e12
   let wl_fall[code] = (t_wlfall - t_sae) * 1e12
+  let resolved[code] = (t_latch - t_clk) * 1e12
   let code = code + 1
 end
 
@@ -178,6 +181,8 @@ let value = delay[6]
 echo "sae_c6_ps = $&value"
 let value = delay[7]
 echo "sae_c7_ps = $&value"
+let value = resolved[7]
+echo "resolved_c7_ps = $&value"
 let value = wl_at[0]
 echo "wl_ps = $&value"
 echo "code0_after_wl_ps = $&code0_offset"
