@@ -396,8 +396,8 @@ point at tt, the wordline at fs (1.08 V, 85 C) peaked at 0.50 V and never
 reached half of VDD, because WLEN and the driver rise through slow PMOS
 there (ladder bench, extracted column). The offset chain now rises through
 a narrow PMOS stack in its middle stage and falls through wider NMOS
-stacks, so it slows with the PMOS as the wordline does. Code 0 fires 0.13 ns
-after the wordline at tt, 0.18 ns at fs and 0.24 ns at ss, and the wordline
+stacks, so it slows with the PMOS as the wordline does. Code 0 fires 0.12 ns
+after the wordline at tt, 0.17 ns at fs and 0.22 ns at ss, and the wordline
 passes 50% at every corner.
 
 Ladder bench on the schematic column

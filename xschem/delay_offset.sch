@@ -7,7 +7,7 @@ E {}
 T {stacks of two minimum-length devices, as in the
 decoder's NAND2 and NOR2, so the chain's gate delay
 follows the wordline path over the corners; three
-stacks and an inverter put code 0 0.13 ns after
+stacks and an inverter put code 0 0.12 ns after
 the selected wordline at tt} 85 -560 0 0 0.2 0.2 {}
 T {the timed edge falls through
 the NMOS stacks of stages 1
