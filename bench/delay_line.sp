@@ -21,14 +21,14 @@ xcodebuf0 code_pin0 code_src0 vdd 0 sg13g2_buf_2
 xcodebuf1 code_pin1 code_src1 vdd 0 sg13g2_buf_2
 xcodebuf2 code_pin2 code_src2 vdd 0 sg13g2_buf_2
 
-* input latches, five in use, the other twenty as a lumped gate load
+* input latches, five in use, the other three and the data-latch gate as a lumped gate load
 xlaten en_pin lat_open en vdd 0 input_latch
 xlatwe 0 lat_open we vdd 0 input_latch
 xlatcode0 code_pin0 lat_open code0 vdd 0 input_latch
 xlatcode1 code_pin1 lat_open code1 vdd 0 input_latch
 xlatcode2 code_pin2 lat_open code2 vdd 0 input_latch
-xopenn 0 lat_open 0 0 sg13_lv_nmos w=12u l=0.13u ng=12 m=1
-xopenp vdd lat_open vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15 m=1
+xopenn 0 lat_open 0 0 sg13_lv_nmos w=1.55u l=0.13u ng=4 m=1
+xopenp vdd lat_open vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=4 m=1
 
 * the operating point fails at ss and ff unless the open latches start near their inputs
 .nodeset v(lat_open)={vdd} v(wlen)=0 v(en)=0 v(we)=0 v(code0)={vdd} v(code1)=0 v(code2)={vdd}
@@ -41,9 +41,9 @@ xdelay en rstart code0 code1 code2 tap vdd 0 delay_line
 * them (4.7 and 1.2 fF a column), the others estimated
 csae sae 0 76f
 cpre pre_n 0 19f
-cwlen wlen 0 15f
+cwlen wlen 0 6f
 cwen wen 0 40f
-copen lat_open 0 30f
+copen lat_open 0 5f
 
 * bitlines held high through a resistor, blb a little lower so the latches resolve
 rbl vdd bl 1k
@@ -68,11 +68,11 @@ xsa14 bl blb sae q14 vdd 0 sense_amp
 xsa15 bl blb sae q15 vdd 0 sense_amp
 xsa16 bl blb sae q16 vdd 0 sense_amp
 
-* gate loads of the precharge, write drivers and predecoders
+* gate loads of the precharge, write drivers and the sixteen wordline drivers' enables
 xpren vdd pre_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=40 m=1
 xwenn 0 wen 0 0 sg13_lv_nmos w=32u l=0.13u ng=32 m=1
-xwlenn 0 wlen 0 0 sg13_lv_nmos w=8u l=0.13u ng=8 m=1
-xwlenp vdd wlen vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=8 m=1
+xwlenn 0 wlen 0 0 sg13_lv_nmos w=16u l=0.13u ng=16 m=1
+xwlenp vdd wlen vdd vdd sg13_lv_pmos w=25.6u l=0.13u ng=16 m=1
 
 .save v(clk) v(sae) v(en) v(xdelay.nbias)
 

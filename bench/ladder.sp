@@ -27,7 +27,7 @@ xcodebuf2 code_pin2 code_src2 vdd 0 sg13g2_buf_2
 xlow tie_low vdd 0 sg13g2_tielo
 xhigh tie_high vdd 0 sg13g2_tiehi
 
-* input latches in use; the sixteen data latches as a lumped gate load
+* input latches in use, and the data-latch gate, which the data latches hang on instead
 xlaten en_pin lat_open en vdd 0 input_latch
 xlatwe tie_low lat_open we vdd 0 input_latch
 xlata0 tie_low lat_open a0 vdd 0 input_latch
@@ -37,9 +37,8 @@ xlata3 tie_low lat_open a3 vdd 0 input_latch
 xlatcode0 code_pin0 lat_open code0 vdd 0 input_latch
 xlatcode1 code_pin1 lat_open code1 vdd 0 input_latch
 xlatcode2 code_pin2 lat_open code2 vdd 0 input_latch
-xopenn 0 lat_open 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=8 m=1
-xopenp vdd lat_open vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8 m=1
-clat lat_open 0 12f
+xdataen lat_open tie_low lat_open_d vdd 0 data_enable
+clat lat_open 0 5f
 
 * blocks under test
 xcontrol clk en we tap pre_n wlen wen rstart sae lat_open vdd 0 timing_control
