@@ -144,9 +144,10 @@ aresult [done_d pass_valid_d pass_code2_d pass_code1_d pass_code0_d passed3_d pa
 + v(err9) v(err8) v(err7) v(err6) v(err5) v(err4) v(err3) v(err2) v(err1) v(err0)
 
 * 16 writes and eight elements of 48 operations, if every code passes, end with done near 4205 ns
-* direct Newton never settles the macro's latches, so go straight to gmin stepping; xmu
-* damps the ringing that trapezoidal integration leaves on the wordlines and gate nodes
-.option noopiter xmu=0.4
+* direct Newton never settles the macro's latches, so go straight to gmin stepping. Gear, because
+* trapezoidal integration at this reltol read row 0 inverted in every column at tt after the code
+* stepped to 3, where the ladder bench gives 187 mV (doc/design_notes.rst)
+.option noopiter method=gear
 .tran 50p 4300n 0 200p
 
 .control
