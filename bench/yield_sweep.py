@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import math
 import random
 import re
@@ -156,6 +157,7 @@ def main():
     parser.add_argument("--corner", action="append", required=True)
     parser.add_argument("--macros", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--jobs", type=int, default=1, help="corners swept at once")
     parser.add_argument("--schematic", action="store_true", help="the samples and the model bench ran on schematics")
     parser.add_argument("--output", required=True)
     args = parser.parse_args()
@@ -192,8 +194,12 @@ def main():
         "passing code is above that of the same macro without the weak cell.",
         "",
     ]
+    # every corner writes its own parameter files, so corners can be swept side by side
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
+        swept = {corner: pool.submit(sweep, corner, args.macros, args.seed, compiled, folder) for corner in args.corner}
+        swept = {corner: future.result() for corner, future in swept.items()}
     for corner in args.corner:
-        spreads, flipped, base, nominal, results, higher = sweep(corner, args.macros, args.seed, compiled, folder)
+        spreads, flipped, base, nominal, results, higher = swept[corner]
         weakest = min(max(spreads[name].mean - 6 * spreads[name].sigma, 0.0) for name in ("i_read0_ua", "i_read1_ua"))
         nominal_mv = differentials(probe, folder, base, nominal, corner)
         weak_mv = differentials(probe, folder, base, weakest, corner)

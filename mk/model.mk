@@ -2,6 +2,7 @@ MODEL_CORNERS := tt,ss,ff,sf,fs
 YIELD_CORNER ?= tt
 YIELD_SAMPLES ?= 200
 YIELD_MACROS ?= 1000
+YIELD_JOBS ?= 1
 comma := ,
 
 # SIM_FLAGS=--schematic simulates the schematics where build/layout still holds an older cell
@@ -23,4 +24,4 @@ yield-samples: all
 # the model's whole code walk over many macros, recorded in records/yield_sweep.rst
 yield-sweep: yield-samples
 	python3 bench/yield_sweep.py $(foreach corner,$(subst $(comma), ,$(YIELD_CORNER)),--corner $(corner)) \
-		--macros $(YIELD_MACROS) $(if $(findstring --schematic,$(SIM_FLAGS)),--schematic) --output records/yield_sweep.rst
+		--macros $(YIELD_MACROS) --jobs $(YIELD_JOBS) $(if $(findstring --schematic,$(SIM_FLAGS)),--schematic) --output records/yield_sweep.rst
