@@ -625,3 +625,44 @@ redrawn column's extraction. The ladder bench therefore judges the growth
 on the extraction only. It states the sense amplifier's latch under its
 extracted name (xsense_hold_q), because under signoff an ``.ic`` on a node
 that the netlist lacks stops the run.
+
+Screen misread row 0 under trapezoidal integration
+--------------------------------------------------
+
+With the sized cell and the new ladder, the screen at tt (trapezoidal, default
+reltol, trtol 12) passed codes 5 and 4 and failed code 3 at row 0. The first
+two reads after the code stepped to 3, both of row 0, came back inverted in
+all sixteen columns, and every later read was right. A ladder deck that
+reads row 0 at every code, at reltol 1e-4, gave 187 mV of differential at
+code 3 at tt, and the same screen deck under Gear at the default reltol
+passed codes 5, 4 and 3. The same deck with a 150 ps maximum step stopped
+with 'timestep too small' at 1406 ns, and an earlier one at 267 ns on the
+rising SAE edge. The screen and the margin scan now run Gear; the tt run
+took 30 CPU minutes against 26 under trapezoidal integration.
+
+Offset search stopped near the balance point
+--------------------------------------------
+
+On the redrawn column the sa_offset bench stopped with 'timestep too small'
+on node bl at 1.54 ns in one of 30 samples at fs (sample 17, eighth
+bisection step, where the latch sits within half a millivolt of its balance
+point). The same deck ran to the end with a 100 ps or 50 ps step cap, or
+under Gear, and all gave the same offset. The bench now caps its step at
+100 ps; all 150 samples of the five corners then ran.
+
+Model slope at ff
+-----------------
+
+The model bench's slope check missed its 15% at ff: the transistor slice
+gained 95.8 mV from code 2 to code 4 and the model 78.9 mV (17.6%), while
+tt, ss, sf and fs agreed within 4.6 to 5.7%. The model takes its bitline
+capacitance from a pair deck in which a source discharges bl with every
+wordline low, and at ff that deck gives 36.2 fF against about 30 fF at the
+other corners. With every wordline low blb floats, and at ff it follows bl
+through the sense amplifier's isolation and input pair, while in a read the
+open cell holds blb through its high side. Two changes of the pair deck were
+tried. Taking off the pair's drift without the source changed nothing (the
+drift was 0.05 mV). Opening row 0 and measuring the swing that a quarter of
+the read current adds to the cell's own made the error 50% at ff and 31% at
+tt, because the cell's current falls as the extra source pulls its bitline
+down. The pair deck is back as it was, and the ff figure stays open.
