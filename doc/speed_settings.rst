@@ -1,7 +1,8 @@
 Simulator settings
 ==================
 
-The macro benches run on trapezoidal integration. Where a figure is a delay
+The macro benches run on trapezoidal integration, except the screen and the
+margin scan, which run Gear. Where a figure is a delay
 of the sense-enable path, the bench keeps reltol at 1e-4, because at the
 default reltol the truncation-error control let the step cross the tap
 multiplexer's and the SAE driver's edges in one or two steps and the delays
@@ -17,18 +18,22 @@ at reltol 1e-4.
      - Other settings
    * - read
      - trapezoidal
-     - 1e-4, 1e-3 for the first fifteen writes
+     - 1e-4
      - 1 ns maximum step, ``noopiter``, KLU
    * - delay_line
+     - trapezoidal
+     - 1e-4
+     - 200 ps maximum step, KLU
+   * - ladder
      - trapezoidal
      - 1e-4
      - 200 ps maximum step, KLU
    * - sa_offset
      - trapezoidal
      - 1e-4
-     - 200 ps maximum step, KLU, sources set by ``alter``
-   * - screen
-     - trapezoidal, ``xmu = 0.4``, trtol 12 (``set xtrtol=12``)
+     - 100 ps maximum step, KLU, sources set by ``alter``
+   * - screen, margin scan
+     - Gear, trtol 12 (``set xtrtol=12``)
      - 1e-3
      - 200 ps maximum step, ``noopiter``, KLU, controller output delay
        500 ps
@@ -650,3 +655,22 @@ cycles (40 ns, one run each, schematic):
 The screen's figures are counts, which hold at the default reltol with
 ``xmu = 0.4``, so it keeps the cheaper setting. The read and delay_line benches keep reltol 1e-4. The CPU of
 each bench in a whole sign-off run is in ``doc/cpu_time.rst``.
+
+Settings changed with the sized cell
+------------------------------------
+
+The sized cell, the wordline gated at its driver and the new ladder changed
+three settings, each after a run that failed (``doc/design_notes.rst``):
+
+- The read bench no longer runs its writes at the default reltol. There an
+  output latch flipped in one time step while its drain followed the written
+  bitline, and Q then held a wrong word through the writes that the bench
+  checks.
+- The screen and the margin scan run Gear at the default reltol.
+  Trapezoidal integration at that reltol read row 0 inverted at tt in the
+  first two reads at code 3, and with a 150 ps step it stopped with
+  'timestep too small'. Under Gear the tt screen passed codes 5, 4 and 3 in
+  30 CPU minutes, against 26 for the trapezoidal run.
+- The sa_offset search caps its step at 100 ps. At 200 ps one trial near
+  the latch's balance point stopped at fs; at 100 ps, at 50 ps and under
+  Gear the same trial gave the same offset.
