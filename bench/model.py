@@ -49,6 +49,16 @@ ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|transient op started|timestep to
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|from|at|targ|trig|with)", re.M)
 
 
+# the column's control inputs through kit buffers: write driver off, sense enable low
+COLUMN_CONTROLS = """xpre pre_n pre_src vdrv 0 sg13g2_buf_2
+vwen wen_src 0 0
+xwen wen wen_src vdrv 0 sg13g2_buf_2
+vd d_src 0 0
+xd d d_src vdrv 0 sg13g2_buf_2
+vsae sae_src 0 0
+xsae sae sae_src vdrv 0 sg13g2_buf_4"""
+
+
 class BenchError(Exception):
     pass
 
@@ -205,13 +215,7 @@ vblb blb 0 pwl(0 {{vdd}} 3n {{vdd}} 4n {{vdd-0.05}} 4.5n {{vdd-0.05}} 5n {{vdd}}
 
 * precharge and write driver off, sense enable low as before a read
 vpre pre_src 0 {{vdd}}
-xpre pre_n pre_src vdrv 0 sg13g2_buf_2
-vwen wen_src 0 0
-xwen wen wen_src vdrv 0 sg13g2_buf_2
-vd d_src 0 0
-xd d d_src vdrv 0 sg13g2_buf_2
-vsae sae_src 0 0
-xsae sae sae_src vdrv 0 sg13g2_buf_4
+{COLUMN_CONTROLS}
 
 * row 0 selected in a stair from 6 ns, full from {full:g} ns
 vwl wl0 0 pwl({" ".join(wordline)})
@@ -283,13 +287,7 @@ vdrv vdrv 0 {{vdd}}
 
 * precharge released at 1 ns, write driver off, sense enable low
 vpre pre_src 0 pwl(0 0 1n 0 1.05n {{vdd}})
-xpre pre_n pre_src vdrv 0 sg13g2_buf_2
-vwen wen_src 0 0
-xwen wen wen_src vdrv 0 sg13g2_buf_2
-vd d_src 0 0
-xd d d_src vdrv 0 sg13g2_buf_2
-vsae sae_src 0 0
-xsae sae sae_src vdrv 0 sg13g2_buf_4
+{COLUMN_CONTROLS}
 xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen d sae q vdd 0 0 column
 cq q 0 10f
 
