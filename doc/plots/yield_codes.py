@@ -11,15 +11,23 @@ from code_axes import figure_against_code, save
 
 
 def tables(text):
-    """Per corner, the rows of the code table (its header cells hold spaces, so only the numbers match)."""
+    """Per corner, the rows of the code table: code, yield at the fitted sigmas, yield at the wider sigmas and
+    the failing fraction's upper bound."""
     found = {}
     for corner, body in re.findall(r"(?ms)^(\w+)\n-+\n(.*?)(?=^\w+\n-+\n|\Z)", text):
-        part = body[body.find("* - Code"):]
-        cells = re.findall(r"(?m)^   [* ] - (\S+)$", part)
-        rows = [cells[i:i + 6] for i in range(0, len(cells), 6)]
-        if len(rows) != 8:
-            raise SystemExit(f"corner {corner}: the code table needs eight rows")
-        found[corner] = [[float(value) for value in row] for row in rows]
+        start = body.find("* - Code")
+        if start < 0:
+            raise SystemExit(f"corner {corner}: no code table")
+        rows = []
+        for line in body[body.rfind("\n", 0, start) + 1:].split(".. list-table::")[0].splitlines():
+            if line.startswith("   * - "):
+                rows.append([line[7:].strip()])
+            elif line.startswith("     - ") or line.rstrip() == "     -":
+                rows[-1].append(line[7:].strip())
+        rows = rows[1:]
+        if len(rows) != 8 or any(len(row) < 4 for row in rows):
+            raise SystemExit(f"corner {corner}: the code table needs eight rows of at least four cells")
+        found[corner] = [[float(value) for value in row[:4]] for row in rows]
     if not found:
         raise SystemExit("no corner in the record")
     return found
