@@ -60,18 +60,20 @@ CLK is low the bitlines are precharged and equalized and every delay stage
 is reset. At the rising edge the precharge turns off and one wordline
 rises.
 
-In a read the selected tap of the delay line raises SAE CODE stages after
-the edge. SAE isolates the bitlines from the latch, enables the latch and
-closes the wordline, and the output latch takes the result while SAE is
-high. Q changes only in a read and holds through writes and idle cycles.
-In a write the wordline stays open for the whole high phase while the
-write driver pulls BL or BLB low. Q is undefined after power-up until the
-first read.
+In a read the selected tap of the delay line ends the wordline enable, and
+the SAE buffer raises SAE one gate later, so the wordline falls within
+0.1 ns of SAE (52 ps at tt, 79 ps at ss, ladder bench). SAE isolates the
+bitlines from the latch and enables it, and the output latch takes the
+result while SAE is high. Q changes only in a read and holds through writes
+and idle cycles. In a write the wordline stays open for the whole high
+phase while the write driver pulls BL or BLB low. The data latches open
+only while WE is high, so D may change freely during reads. Q is undefined
+after power-up until the first read.
 
-The delay-line bias starts when EN rises and settles in 1.0 ns at ff,
-1.6 ns at tt and 2.3 ns at ss. The first read after EN therefore needs EN
-3 ns ahead of its rising edge, where later accesses need the ordinary 1 ns
-setup. EN may stay high between accesses.
+The delay-line bias starts when EN rises and settles from above in 1.4 ns
+at tt, 1.6 ns at ss and 1.7 ns at fs. The first read after EN therefore
+needs EN 3 ns ahead of its rising edge, where later accesses need the
+ordinary 1 ns setup. EN may stay high between accesses.
 
 Timing
 ------
@@ -124,13 +126,48 @@ with 10 fF, the worst bit of sixteen reads and the first read after EN):
      - 3.06
      - 2.81
 
-Each code step adds at least 200 ps at tt. Code 0 fires SAE before the
-wordline reaches half swing at every corner (at tt 0.45 ns against
-0.66 ns, from the model bench's timing slice), so it never reads, and
-code 1 leaves about 60 ps of bitline development at tt. Codes 2 and up are
-the usable range; the screen's floor is 3. The sense-enable delay, CLK to
-SAE, against code (delay_line bench, schematic delay line loaded with
-sixteen sense amplifiers):
+Code 0 fires SAE about 0.1 ns after the wordline reaches half swing (117 ps
+at tt, 219 ps at ss, ladder bench), and every later code adds about 215 ps
+at tt and 360 ps at ss. The cell's read current of 8.4 uA at tt (5.8 uA at
+ss) then adds 55 to 63 mV of nominal bitline differential a code at tt and
+71 to 76 mV at ss, so every code of the walk moves the sensing window by a
+step that a weak cell can fall through. The ladder bench reads one extracted
+column slice through the decoder, delay line and timing control at every
+code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - differential at SAE, tt (mV)
+     - 9
+     - 64
+     - 126
+     - 188
+     - 250
+     - 314
+     - 377
+     - 440
+   * - differential at SAE, ss (mV)
+     - 14
+     - 88
+     - 163
+     - 236
+     - 307
+     - 383
+     - 465
+     - 550
+
+The sense-enable delay, CLK to SAE, against code (delay_line bench,
+schematic delay line loaded with sixteen sense amplifiers):
 
 .. list-table::
    :header-rows: 1
@@ -142,17 +179,17 @@ sixteen sense amplifiers):
      - sf
      - fs
    * - CLK to SAE, code 0 / 5 / 7 (ns)
-     - 0.45 / 2.02 / 2.68
-     - 0.72 / 3.15 / 4.15
-     - 0.32 / 1.36 / 1.81
-     - 0.56 / 2.46 / 3.26
-     - 0.59 / 2.23 / 2.91
+     - DL_TT
+     - DL_SS
+     - DL_FF
+     - DL_SF
+     - DL_FS
    * - smallest step between codes (ps)
-     - 276
-     - 431
-     - 180
-     - 337
-     - 291
+     - ST_TT
+     - ST_SS
+     - ST_FF
+     - ST_SF
+     - ST_FS
 
 .. image:: delay_codes.png
 
@@ -165,19 +202,17 @@ the model bench at each corner):
 Power
 -----
 
-The read energy is 2.12 pJ a word at tt, averaged over fifteen reads in a
+The read energy is EN_TT pJ a word at tt, averaged over fifteen reads in a
 row that toggle every bit, each with its following precharge (read bench,
-extracted column). This is over the specification's 2 pJ. Most of it is the
-full swing of one bitline in every column: columns 1.23 pJ, timing control
-0.51 pJ, delay line 0.20 pJ, decoder 0.13 pJ, input latches 0.06 pJ
-(``doc/design_notes.rst``, section Read energy by block). At the other
-corners the energy is 1.62 pJ (ss), 2.87 pJ (ff), 1.67 pJ (sf) and
-1.72 pJ (fs).
+extracted column), against the specification's 2 pJ. The cell swings its
+bitline by about a third of the supply at code 5, because the wordline
+closes with SAE. At the other corners the energy is EN_SS pJ (ss),
+EN_FF pJ (ff), EN_SF pJ (sf) and EN_FS pJ (fs).
 
 Standby with EN low, from a transient with every cell held in a stated
-pattern: 301 nA in the array ground at ff, 1.32 V, 85 C (limit 400 nA,
-1.18 nA a bit), 1.19 uA for the whole macro there, and 37 pA a bit at tt,
-37 C.
+pattern: LK_ARRAY nA in the array ground at ff, 1.32 V, 85 C (limit 400 nA,
+LK_BIT nA a bit), LK_MACRO uA for the whole macro there, and LK_37 pA a bit
+at tt, 37 C.
 
 Statistical margins
 -------------------
@@ -196,20 +231,26 @@ SNM is Seevinck's largest square in the worse lobe of the read butterfly
      - Samples
    * - read SNM, mean - 3 sigma, extracted cell
      - at least 50 mV
-     - 80.9 mV at ff
+     - SNM_W
      - 40 a corner
    * - write trip, mean - 4 sigma, extracted cell
      - at least 100 mV
-     - 293.5 mV at ss
+     - WT_LOW
      - 40 a corner
    * - write trip, mean + 4 sigma
      - at most VDD - 300 mV
-     - 563.5 mV at fs (limit 780 mV)
+     - WT_HIGH
      - 40 a corner
    * - sense-amplifier offset sigma, populated bitline, untrimmed
      - at most 10 mV
-     - 5.68 mV at ss (extracted column)
+     - OFF_W
      - 30 a corner
+
+The offset sigma is quoted from whichever of the macro's and the column's
+sign-off configurations gives the larger figure. Both simulate the same
+extraction with the same seeds, but the draws follow the netlist's order,
+so the two sample sets differ. With 30 samples a fitted sigma carries a
+standard error of about 13% of itself.
 
 .. image:: butterfly.png
 
@@ -259,18 +300,22 @@ a start below the floor sets an error bit and ends at once.
 On transistors with the controller in the loop (screen bench, start code 5,
 floor 3) the checkerboard reads back at codes 5, 4 and 3 at every corner,
 with no bit wrong. ``make margin-scan CORNER=ss`` runs the whole walk from
-code 7 down on transistors: at ss, 1.08 V, 0 C codes 7 to 2 pass and code 1
-fails first at row 5 (``records/margin_scan_ss.rst``, extracted column,
-schematic periphery).
+code 7 down on transistors: SCAN_TEXT (``records/margin_scan_ss.rst``,
+extracted column, schematic periphery).
 
 The yield of a part against its code follows from the model with read
 currents and offsets drawn from 200 mismatch samples of the block benches,
-over 1000 macros (``records/yield_sweep.rst``, tt only). Every macro passed
-codes 7 to 1 and failed code 0, also with every sigma two standard errors
-wider, so the failing fraction at code 1 is below 0.3% (95% bound). The
-model's linear bitline law overstates the swing at the slow codes, and no
-transistor run reads code 1 at tt, so the model's pass there is not
-checked against transistors; on transistors at ss code 1 fails.
+over 1000 macros at each corner (``records/yield_sweep.rst``). Every macro
+passes codes 7 to 1 at every corner, also with every sigma two standard
+errors wider, so the failing fraction there is below 0.3% (95% bound), and
+code 0 passes in 14% (ff) to 85% (ss) of the macros. A part with one cell
+at half the nominal read current stops the walk a code higher than without
+it in 4% (ff) to 15% (ss) of the macros, and with one cell at 70% in 2% to 5%,
+because the walk has no threshold but each column's own offset. The
+screen's guarantee is therefore the guard band that it passes: every cell
+and sense amplifier of a shipped part reads correctly two codes below the
+shipped code, which is about 120 mV of differential at tt and 145 mV at
+ss.
 
 .. image:: yield_codes.png
 
@@ -292,15 +337,18 @@ Model
 -----
 
 ``model/sram16x16_model.sv`` is a timed real-number model with the macro's
-pins. A read gives each column a bitline differential of the selected
-cell's read current times the time from wordline to SAE over the bitline
-capacitance, and the column reads correctly only where that differential
-exceeds its offset. Each cell has one read current for each stored value.
-The model bench takes every parameter from its own block simulations at
-the corner (cell read currents, bitline capacitance from a charge
-measurement, sense-amplifier offset, and wordline, sense-enable and output
-timing from one column read through the periphery) and compares the
-model's access with its own short transistor read of the whole macro.
+pins. A read integrates the selected cell's read current over the
+wordline's own rise until SAE, with the current falling as the bitline
+falls, so the differential is limited by the rail. Each column compares its
+differential with its own offset, and Q follows after a resolve time that
+grows as the differential shrinks. Each cell has one read current for each
+stored value. The model bench takes every parameter from its own block
+simulations at the corner (cell read currents, bitline capacitance,
+sense-amplifier offset and resolve time, and wordline, sense-enable and
+output timing from one column read through the periphery). It compares the
+model's access with its own short transistor read of the whole macro, and
+the growth of the bitline differential from code 2 to code 4 with the same
+growth on its transistor slice.
 
 .. list-table::
    :header-rows: 1
@@ -311,24 +359,21 @@ model's access with its own short transistor read of the whole macro.
      - ff
      - sf
      - fs
-   * - transistor access, code 5 (ns)
-     - 2.459
-     - 3.999
-     - 1.629
-     - 3.022
-     - 2.820
-   * - model access (ns)
-     - 2.482
-     - 4.029
-     - 1.642
-     - 3.079
-     - 2.847
-   * - difference (%)
-     - 0.93
-     - 0.76
-     - 0.81
-     - 1.88
-     - 0.95
+   * - read current (uA)
+     - MODEL_I
+   * - access, model against transistors (%)
+     - MODEL_ERR
+   * - growth from code 2 to code 4, transistors (mV)
+     - MODEL_ST
+   * - the same, model (mV)
+     - MODEL_SM
+   * - slope difference (%)
+     - MODEL_SE
+
+At ff the model's growth is 18% below the transistors', because its bitline
+capacitance comes from a deck in which the other bitline floats and follows
+the discharged one through the sense amplifier; the model is pessimistic
+there (``doc/attempts/model_slope-1.rst`` to ``model_slope-3.rst``).
 
 The controller's testbench (``bench/bist_tb.sv``) runs the walk around
 the model with weak rows, a cell weak on one side, a stuck address bit and
@@ -338,8 +383,14 @@ model-check`` runs the model bench at every corner and that testbench.
 Layout
 ------
 
-The column slice (sixteen cells, precharge and equalizer, write driver and
-sense amplifier with an interdigitated common-centroid input pair) is drawn
-by ``layout/column.tcl`` and passes the kit's DRC and LVS.
+The bitcell is 3.05 by 3.90 um, with its long access and pull-up devices
+turned so that their channels run along the bitline. The column slice
+(sixteen cells, precharge and equalizer, write driver and sense amplifier)
+is 3.05 um wide. The sense amplifier's input pair is interdigitated ABBA
+in a common centroid with end dummies and every finger's current in the
+same direction, its PMOS loads are drawn ABBA the same way, and its
+isolation pair has one orientation. ``layout/column.tcl`` draws it, and it
+passes the kit's DRC and LVS. Its nominal offset on the extraction is
+1.2 mV at tt.
 
 .. image:: column_layout.png
