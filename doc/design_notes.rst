@@ -666,3 +666,22 @@ drift was 0.05 mV). Opening row 0 and measuring the swing that a quarter of
 the read current adds to the cell's own made the error 50% at ff and 31% at
 tt, because the cell's current falls as the extra source pulls its bitline
 down. The pair deck is back as it was, and the ff figure stays open.
+
+Standby leakage of the long access device
+-----------------------------------------
+
+The sized cell missed the array standby limit. The leakage bench at ff,
+1.32 V, 85 C gave 1240 nA in the array ground (4.8 nA a cell) against
+400 nA, where the cell with 0.2/0.13 um access devices gave 301 nA. A
+one-cell deck (bitlines at VDD, wordline low, q high) found 4.17 nA of the
+4.85 nA entering the cell from the precharged bitline through the access
+device on the low side. The leakage of a 0.15 um access device at ff
+against its length, from the same deck: 0.43 nA at 0.13 um (0.2 um wide),
+5.5 nA at 0.5 um, 6.0 nA at 1 um, 4.2 nA at 2.5 um and 3.1 nA at 4 um,
+with read currents at tt of 53.7, 29.9, 18.3, 8.4 and 5.5 uA. The kit's
+minimum-length devices carry halo implants that raise their threshold, and
+the long ones do not, so a long channel trades read current for leakage at
+a ratio about sixty times worse than a short one. Floating the bitlines in
+standby would not help, because each bitline would settle where its eight
+high cells feed as much current as its eight low cells draw. The read
+current needs another lever, and the array leakage row is open.
