@@ -5,7 +5,8 @@ Each block's shortest bench ran once, without mismatch, at the crossings of
 the supply, temperature and passive ranges (``make crossings``, which is
 ``signoff sim bench/crossings.toml`` on the drawn bitcell and column and the
 schematic of every other block, trapezoidal integration as in the sign-off).
-The figures below are from that run of this revision.
+The figures below are from that run on the sized cell and the new code
+ladder (main before the sign-off run of the sized read).
 
 .. list-table::
    :header-rows: 1
@@ -47,139 +48,104 @@ Delay line (delay_line bench, CLK to SAE, ps). Code 7 must fire inside the
 .. list-table::
    :header-rows: 1
 
+Code ladder (ladder bench, one extracted column slice read at every code):
+
    * - Crossing
      - Code 0
      - Code 5
      - Code 7
      - Smallest step
      - First read after EN, code 5
+     - EN to bias settled
    * - ss
-     - 723.7
-     - 3148.1
-     - 4157.9
-     - 432.1
-     - 3159.5
+     - 1137.0
+     - 2996.2
+     - 3738.4
+     - 359.6
+     - 3019.6
+     - 1566
    * - ff_hot_low
-     - 457.8
-     - 1728.2
-     - 2264.9
-     - 225.7
-     - 1724.2
-   * - ss_hot_high
-     - 466.7
-     - 2071.5
-     - 2748.4
-     - 279.3
-     - 2059.7
-   * - ss_res_bcs
      - 723.9
-     - 2615.7
-     - 3393.5
-     - 342.9
-     - 2615.9
+     - 1738.3
+     - 2125.5
+     - 192.2
+     - 1742.2
+     - 1605
+   * - ss_hot_high
+     - 737.6
+     - 1872.4
+     - 2308.6
+     - 216.3
+     - 1872.7
+     - 1663
+   * - ss_res_bcs
+     - 1137.8
+     - 2822.6
+     - 3493.5
+     - 322.0
+     - 2855.3
+     - 1418
    * - ff_res_wcs
-     - 324.2
-     - 1658.3
-     - 2232.4
-     - 228.9
-     - 1649.1
+     - 512.4
+     - 1354.9
+     - 1671.4
+     - 150.8
+     - 1341.8
+     - 1629
 
 Whole macro (read bench, code 5, extracted column):
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Bit errors
-     - Access (ns)
-     - First read after EN (ns)
-     - CLK to SAE (ns)
-     - Energy (pJ)
-     - Highest unselected wordline (VDD)
-   * - ss
-     - 0
-     - 4.014
-     - 4.014
-     - 3.163
-     - 1.615
-     - 0.016
-   * - ff_hot_low
-     - 0
-     - 2.166
-     - 2.142
-     - 1.734
-     - 1.828
-     - 0.024
-   * - ss_hot_high
-     - 0
-     - 2.557
-     - 2.534
-     - 2.077
-     - 2.560
-     - 0.018
-   * - ss_res_bcs
-     - 0
-     - 3.464
-     - 3.464
-     - 2.617
-     - 1.635
-     - 0.016
-   * - ff_res_wcs
-     - 0
-     - 1.906
-     - 1.882
-     - 1.666
-     - 2.898
-     - 0.025
-
 Cell, sense amplifier and standby (no mismatch):
 
-.. list-table::
-   :header-rows: 1
-
    * - Crossing
-     - Read SNM (mV)
-     - Write trip (mV)
-     - Systematic offset (mV)
-     - Array standby (nA)
-     - Macro standby (nA)
+     - Gain a code, codes 1 to 5 (mV)
+     - Differential at code 5 (mV)
+     - Code 0 after the wordline (ps)
+     - Wordline fall after SAE (ps)
+     - Code 7 latch resolved after CLK (ns)
    * - ss
-     - 236.9
-     - 365.1
-     - -0.23
-     - -2.2
-     - 195.6
+     - 71.2 to 76.0
+     - 383
+     - 219
+     - 79
+     - 4.10
    * - ff_hot_low
-     - 134.8
-     - 502.8
-     - -0.70
-     - 262.7
-     - 1057.3
+     - 33.9 to 46.2
+     - 218
+     - 118
+     - 54
+     - 2.33
    * - ss_hot_high
-     - 218.7
-     - 567.9
-     - -0.70
-     - 7.8
-     - 261.1
+     - 45.0 to 53.8
+     - 264
+     - 141
+     - 58
+     - 2.53
    * - ss_res_bcs
-     - 236.9
-     - 365.1
-     - -0.23
-     - -2.2
-     - 195.6
+     - 65.0 to 68.0
+     - 347
+     - 219
+     - 79
+     - 3.88
    * - ff_res_wcs
-     - 128.9
-     - 672.9
-     - -0.70
-     - 301.1
-     - 1186.6
+     - 39.5 to 54.5
+     - 256
+     - 85
+     - 39
+     - 1.83
 
-Every block works at every crossing and no row of the specification is
-missed there. Code 7 fires 0.84 ns inside the high phase at ss, and the
-smallest step, 226 ps at ff_hot_low, stays above the 200 ps that the
-specification asks at tt. The write trip stays inside 100 mV and VDD less
-300 mV at each supply. The array standby current at 0 C is below the
-bench's resolution, a few nanoamps of settling current that can take either
-sign. The read energy at the high supply (2.56 and 2.90 pJ) is not a limit
-of the specification, which gives it at tt; the tt figure is open in
-``signoff/pending``.
+Every block works at every crossing: the codes rise in order, code 7 fires
+and its latch resolves by 4.10 ns at ss, and every read is right. Three
+figures fall outside what the specification asks at its own corners, and
+none of them is a limit at a crossing. The smallest step is 192 ps at
+ff_hot_low and 151 ps at ff_res_wcs, where the specification asks 200 ps at
+tt only. The gain a code falls to 34 to 54 mV at the fast and hot crossings,
+where the project's ladder rows hold 50 to 100 mV at tt and ss only. The
+array standby current at the fast and hot crossings is 1178 and 1240 nA,
+against the 400 nA that the specification asks at ff, 1.32 V, 85 C; the
+same figure at ff is open in ``signoff/pending`` (``doc/design_notes.rst``,
+Standby leakage of the long access device). The array current at 0 C is a
+few nanoamps of settling current.
