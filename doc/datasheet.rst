@@ -300,7 +300,8 @@ a start below the floor sets an error bit and ends at once.
 On transistors with the controller in the loop (screen bench, start code 5,
 floor 3) the checkerboard reads back at codes 5, 4 and 3 at every corner,
 with no bit wrong. ``make margin-scan CORNER=ss`` runs the whole walk from
-code 7 down on transistors: SCAN_TEXT (``records/margin_scan_ss.rst``,
+code 7 down on transistors: at ss, 1.08 V, 0 C every code from 7 to 0
+passes, so the walk ends at code 0 with no failure (``records/margin_scan_ss.rst``,
 extracted column, schematic periphery).
 
 The yield of a part against its code follows from the model with read
