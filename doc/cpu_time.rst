@@ -1,7 +1,75 @@
 CPU time
 ========
 
-The figures below are from one ``.ci/run`` in a clean clone with an empty
+The latest figures are from one ``.ci/run`` in a clean clone with an empty
+HOME, on the eight cores of this machine, at commit 121816d (the sized
+cell, the wordline gated at its driver, the new code ladder and its bench,
+the screen under Gear). GNU time around the test command gave 15,019 s of
+user and 106 s of system CPU, 252 CPU minutes, and the run took 44.4
+minutes. Other simulations of this session (the crossings on four cores,
+the margin scan, a few ladder runs) shared the machine during the first
+half of the run, so the spans below, from each run's deck to the last line
+of its log, are longer than the runs' CPU time, and the wall time is longer
+than the run would take alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Span a run
+     - Span, minutes
+   * - screen, Gear, 170 cycles
+     - 5
+     - 37.5 to 39.6 min
+     - 192.5
+   * - read, 38 cycles at reltol 1e-4, extracted column
+     - 6
+     - 11.0 to 15.0 min
+     - 76.0
+   * - model, block sims and a two-cycle macro read
+     - 5
+     - 242 to 303 s
+     - 22.0
+   * - sa_offset, eight-step bisection
+     - 150
+     - 2 to 5 s
+     - 8.6
+   * - delay_line
+     - 5
+     - 59 to 64 s
+     - 5.2
+   * - ladder, one column slice
+     - 2
+     - 38 to 39 s
+     - 1.3
+   * - snm, write_trip
+     - 400
+     - under 1 s
+     - 3.5
+   * - bist_flow
+     - 1
+     - 126 s
+     - 2.1
+   * - leakage, bist_bench, bist_reset
+     - 4
+     - under 12 s
+     - 0.4
+
+The spans add to 312 minutes against the 252 CPU minutes that GNU time
+counted, which is the share of the contention. The run is over the 200 CPU
+minutes of the budget. Against the run of 454be86 (192 CPU minutes) the
+screen costs most of the rise: Gear in place of trapezoidal integration
+(30 CPU minutes a run at tt alone, against 21 to 23 before), because
+trapezoidal integration misread the screen's row 0 with the sized cell.
+The read bench runs every cycle at reltol 1e-4 (about a tenth more), and
+the ladder bench adds 1.3 minutes. The budget stays open in
+``signoff/pending``.
+
+Earlier runs
+------------
+
+The figures below were from one ``.ci/run`` in a clean clone with an empty
 HOME, on the eight cores of this machine, at commit 454be86 (the drawn leaf
 sheets, the timed model and its bench, the controller's bench, reset test
 and flow, three planted faults in the macro's configuration, the read

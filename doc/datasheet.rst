@@ -11,7 +11,7 @@ march self-test controller walks that code downward in production to find
 weak cells and to choose the code that the part ships with.
 
 Unless a figure says otherwise it comes from the clean-clone CI run named
-in ``doc/cpu_time.rst``, on the whole macro with sixteen extracted column
+in ``doc/cpu_time.rst`` (commit 121816d), on the whole macro with sixteen extracted column
 slices and the schematic decoder, delay line, input latches and timing
 control. Corners are tt (1.20 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V,
 85 C), sf (1.08 V, 0 C) and fs (1.08 V, 85 C); ss at 85 C is given where
@@ -92,11 +92,11 @@ Timing
    * - hold after the falling edge
      - 0 ns
    * - access, CLK to Q at 50%, code 5, ss 1.08 V 0 C
-     - 4.00 ns (limit 5 ns)
+     - 3.84 ns (limit 5 ns)
    * - access, code 5, ss 1.08 V 85 C
-     - 3.66 ns (limit 5 ns)
+     - 3.72 ns (limit 5 ns)
    * - access, code 5, tt
-     - 2.48 ns (stretch limit 3 ns)
+     - 2.31 ns (stretch limit 3 ns)
 
 Access at code 5 at every corner, from the read bench (CLK to Q, Q loaded
 with 10 fF, the worst bit of sixteen reads and the first read after EN):
@@ -112,19 +112,19 @@ with 10 fF, the worst bit of sixteen reads and the first read after EN):
      - sf
      - fs
    * - access (ns)
-     - 2.48
-     - 4.00
-     - 3.66
-     - 1.64
-     - 3.06
-     - 2.85
+     - 2.31
+     - 3.84
+     - 3.72
+     - 1.62
+     - 2.90
+     - 2.90
    * - first read after EN, EN 3 ns ahead (ns)
-     - 2.46
-     - 3.99
-     - 3.63
-     - 1.63
-     - 3.06
-     - 2.81
+     - 2.31
+     - 3.84
+     - 3.72
+     - 1.61
+     - 2.90
+     - 2.90
 
 Code 0 fires SAE about 0.1 ns after the wordline reaches half swing (117 ps
 at tt, 219 ps at ss, ladder bench), and every later code adds about 215 ps
@@ -179,17 +179,17 @@ schematic delay line loaded with sixteen sense amplifiers):
      - sf
      - fs
    * - CLK to SAE, code 0 / 5 / 7 (ns)
-     - DL_TT
-     - DL_SS
-     - DL_FF
-     - DL_SF
-     - DL_FS
+     - 0.71 / 1.82 / 2.27
+     - 1.14 / 3.00 / 3.74
+     - 0.51 / 1.27 / 1.58
+     - 0.87 / 2.26 / 2.80
+     - 0.94 / 2.27 / 2.80
    * - smallest step between codes (ps)
-     - ST_TT
-     - ST_SS
-     - ST_FF
-     - ST_SF
-     - ST_FS
+     - 210
+     - 360
+     - 141
+     - 260
+     - 257
 
 .. image:: delay_codes.png
 
@@ -202,17 +202,21 @@ the model bench at each corner):
 Power
 -----
 
-The read energy is EN_TT pJ a word at tt, averaged over fifteen reads in a
+The read energy is 1.91 pJ a word at tt, averaged over fifteen reads in a
 row that toggle every bit, each with its following precharge (read bench,
 extracted column), against the specification's 2 pJ. The cell swings its
 bitline by about a third of the supply at code 5, because the wordline
-closes with SAE. At the other corners the energy is EN_SS pJ (ss),
-EN_FF pJ (ff), EN_SF pJ (sf) and EN_FS pJ (fs).
+closes with SAE. At the other corners the energy is 1.50 pJ (ss),
+2.47 pJ (ff), 1.51 pJ (sf) and 1.56 pJ (fs).
 
 Standby with EN low, from a transient with every cell held in a stated
-pattern: LK_ARRAY nA in the array ground at ff, 1.32 V, 85 C (limit 400 nA,
-LK_BIT nA a bit), LK_MACRO uA for the whole macro there, and LK_37 pA a bit
-at tt, 37 C.
+pattern: 1240 nA in the array ground at ff, 1.32 V, 85 C (4.8 nA a bit),
+2.19 uA for the whole macro there, and 103 pA a bit at tt, 37 C. The array
+figure is over the specification's 400 nA. Each cell leaks about 4.2 nA
+from its precharged bitline through its long access device, which the
+kit's long-channel devices allow where its minimum-length ones do not
+(``doc/design_notes.rst``, Standby leakage of the long access device), and
+it is open in ``signoff/pending``.
 
 Statistical margins
 -------------------
@@ -231,19 +235,19 @@ SNM is Seevinck's largest square in the worse lobe of the read butterfly
      - Samples
    * - read SNM, mean - 3 sigma, extracted cell
      - at least 50 mV
-     - SNM_W
+     - 241.2 mV at fs
      - 40 a corner
    * - write trip, mean - 4 sigma, extracted cell
      - at least 100 mV
-     - WT_LOW
+     - 242.6 mV at ff
      - 40 a corner
    * - write trip, mean + 4 sigma
      - at most VDD - 300 mV
-     - WT_HIGH
+     - 427.3 mV at tt, 424.9 mV at fs (limit 780 mV at fs)
      - 40 a corner
    * - sense-amplifier offset sigma, populated bitline, untrimmed
      - at most 10 mV
-     - OFF_W
+     - 7.44 mV at fs (extracted column, macro configuration), standard error 0.98 mV
      - 30 a corner
 
 The offset sigma is quoted from whichever of the macro's and the column's
@@ -361,15 +365,35 @@ growth on its transistor slice.
      - sf
      - fs
    * - read current (uA)
-     - MODEL_I
+     - 8.41
+     - 5.80
+     - 9.88
+     - 6.50
+     - 6.17
    * - access, model against transistors (%)
-     - MODEL_ERR
+     - 1.15
+     - 1.44
+     - 0.32
+     - 1.57
+     - 0.95
    * - growth from code 2 to code 4, transistors (mV)
-     - MODEL_ST
+     - 124.3
+     - 147.5
+     - 95.8
+     - 120.5
+     - 110.9
    * - the same, model (mV)
-     - MODEL_SM
+     - 118.5
+     - 139.6
+     - 78.9
+     - 114.9
+     - 104.6
    * - slope difference (%)
-     - MODEL_SE
+     - 4.6
+     - 5.4
+     - 17.6
+     - 4.7
+     - 5.7
 
 At ff the model's growth is 18% below the transistors', because its bitline
 capacitance comes from a deck in which the other bitline floats and follows

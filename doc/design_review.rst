@@ -255,7 +255,8 @@ names the test or run that covers it. A run named as pending is listed in
        selected delay tap, the data latches shut on reads, the tail dummy
        drawn off the tail net.
      - ``energy`` row on the extracted column; ``doc/attempts/energy-7.rst``
-       to ``energy-10.rst``
+       to ``energy-11.rst``; 1.913 pJ at tt in the clean-clone CI run of
+       121816d
    * - 22
      - The model's access was the transistor SAE time plus its output delay,
        so model_agreement could not test its bitline law, which was 1.5 to

@@ -280,11 +280,8 @@ maximum step, and gmin stepping straight away on the macro.
 Results
 -------
 
-``signoff sim signoff/alder_margin.toml model --corner CORNER --schematic``
-on the resized cell (access device 0.15/2.5 um, pull-up 0.15/1.5 um), every
-block from its schematic, at commit ``bfd0051``. The tt and ff columns are
-from one run of ``--corner tt,ff`` and the other three from one run of
-``--corner ss,sf,fs``.
+The model bench of the clean-clone CI run of 121816d, on the extracted
+column with the schematic periphery, one run a corner:
 
 .. list-table::
    :header-rows: 1
@@ -296,125 +293,128 @@ from one run of ``--corner tt,ff`` and the other three from one run of
      - sf
      - fs
    * - transistor access (ns)
-     - 2.282
-     - 3.629
-     - 1.552
-     - 2.807
-     - 2.579
+     - 2.292
+     - 3.829
+     - 1.606
+     - 2.876
+     - 2.899
    * - model access (ns)
-     - 2.281
-     - 3.618
-     - 1.547
-     - 2.815
-     - 2.574
+     - 2.318
+     - 3.884
+     - 1.601
+     - 2.921
+     - 2.927
    * - error_pct
-     - 0.037
-     - 0.304
-     - 0.296
-     - 0.296
-     - 0.180
+     - 1.15
+     - 1.44
+     - 0.32
+     - 1.57
+     - 0.95
    * - transistor differential, code 2 / code 4 (mV)
-     - 0.4 / 328.0
-     - 16.5 / 424.4
-     - -23.9 / 162.2
-     - 5.9 / 337.9
-     - -14.1 / 157.8
+     - 115.9 / 240.2
+     - 159.0 / 306.6
+     - 74.3 / 170.1
+     - 118.4 / 238.9
+     - 107.0 / 217.9
    * - model differential, code 2 / code 4 (mV)
-     - 44.0 / 377.2
-     - 52.1 / 480.6
-     - 20.1 / 193.9
-     - 46.7 / 403.2
-     - 13.7 / 189.5
+     - 133.1 / 251.6
+     - 161.9 / 301.5
+     - 89.1 / 168.0
+     - 133.6 / 248.5
+     - 117.3 / 221.9
    * - slope_transistor_mv
-     - 327.6
-     - 407.9
-     - 186.1
-     - 332.1
-     - 171.9
+     - 124.3
+     - 147.5
+     - 95.8
+     - 120.5
+     - 110.9
    * - slope_model_mv
-     - 333.2
-     - 428.5
-     - 173.8
-     - 356.6
-     - 175.9
+     - 118.5
+     - 139.6
+     - 78.9
+     - 114.9
+     - 104.6
    * - slope_error_pct
-     - 1.72
-     - 5.06
-     - 6.62
-     - 7.39
-     - 2.32
+     - 4.64
+     - 5.38
+     - 17.62
+     - 4.67
+     - 5.70
    * - read current (uA)
-     - 8.40
+     - 8.41
      - 5.80
      - 9.88
      - 6.50
-     - 6.16
+     - 6.17
    * - ``C_BL``, differential / one bitline (fF)
-     - 13.5 / 11.9
-     - 11.7 / 11.9
-     - 18.6 / 11.9
-     - 12.4 / 12.0
-     - 15.1 / 12.0
+     - 30.0 / 26.8
+     - 29.7 / 27.0
+     - 36.2 / 26.7
+     - 30.0 / 26.9
+     - 30.2 / 26.9
    * - bitlines above VDD after the precharge (mV)
-     - 68
-     - 57
-     - 76
-     - 63
-     - 58
+     - 38
+     - 34
+     - 42
+     - 35
+     - 34
    * - ``t_wl``, wordline at half swing (ns)
-     - 0.803
-     - 1.226
-     - 0.600
-     - 0.973
-     - 1.082
+     - 0.588
+     - 0.900
+     - 0.435
+     - 0.716
+     - 0.779
    * - wordline 10% to 90% (ns)
-     - 0.582
-     - 0.759
-     - 0.455
-     - 0.567
-     - 0.812
-   * - ``t_sae`` code 0 / 2 / 4 / 5 / 7 (ns)
-     - 0.386 / 0.972 / 1.630 / 1.949 / 2.629
-     - 0.625 / 1.539 / 2.557 / 3.053 / 4.055
-     - 0.279 / 0.660 / 1.093 / 1.308 / 1.758
-     - 0.497 / 1.209 / 1.993 / 2.392 / 3.184
-     - 0.499 / 1.116 / 1.794 / 2.127 / 2.819
-   * - ``t_out``, rising Q at code 5 (ns)
-     - 0.331
-     - 0.565
+     - 0.310
+     - 0.405
      - 0.240
+     - 0.310
      - 0.423
-     - 0.448
+   * - ``t_sae`` code 0 / 2 / 4 / 5 / 7 (ns)
+     - 0.70 / 1.17 / 1.60 / 1.82 / 2.25
+     - 1.13 / 1.91 / 2.63 / 3.03 / 3.71
+     - 0.51 / 0.83 / 1.12 / 1.26 / 1.56
+     - 0.87 / 1.46 / 1.99 / 2.27 / 2.80
+     - 0.93 / 1.49 / 2.01 / 2.27 / 2.79
+   * - ``t_out``, rising Q at code 5 (ns)
+     - 0.499
+     - 0.859
+     - 0.339
+     - 0.646
+     - 0.652
    * - ``tau`` (ps)
-     - 39.3
-     - 84.2
-     - 43.5
-     - 42.5
-     - 43.5
+     - 34.1
+     - 98.2
+     - 28.3
+     - 49.7
+     - 46.9
    * - offset (mV)
-     - 0.23
-     - -0.23
-     - 0.23
-     - 0.23
-     - 0.23
+     - 1.17
+     - 1.17
+     - 1.17
+     - 1.17
+     - 1.17
    * - CPU of the run (s)
-     - 91
-     - 96
-     - 95
-     - 95
-     - 82
+     - 134
+     - 150
+     - 126
+     - 126
+     - 124
 
-The differentials are signed in the direction of the read. On this ladder
-code 0 comes before the wordline at every corner and code 2 near the
-wordline's 60% to 75% point, so these figures move with the ladder.
 
-The model's differential at code 2 is 28 to 44 mV above the slice's at
-every corner. As the wordline rises, the reading access device's channel
-forms and couples the wordline into the reading bitline, and at ff and fs
-this leaves the slice's code-2 differential pointing the wrong way. The
-model has no such term, so its figures at codes 1 and 2 are optimistic by
-that much, and the slope between codes 2 and 4 leaves the term out by
-design.
+The differentials are given as magnitudes. On this ladder code 0 fires
+about 0.1 ns after the wordline reaches half swing at tt, so code 2 comes
+well after the wordline has risen. The slope error at ff is open
+(``doc/attempts/model_slope-1.rst`` to ``model_slope-3.rst``).
+
+The model's differential at code 2 is 3 to 17 mV above the slice's (ss 3,
+fs 10, tt 17, sf 15, ff 15 mV). As the wordline rises, the reading access
+device's channel forms and couples the wordline into the reading bitline,
+which the model has no term for, so its figures at the lowest codes are
+optimistic by that much. With the ladder before it was placed on the
+wordline this coupling turned the slice's code-2 differential the wrong way
+at ff and fs; code 0 now waits for the wordline, and the slope between
+codes 2 and 4 leaves the term out by design.
 
 The differential's capacitance exceeds that of one bitline at the hot
 corners. The gate capacitance of the sense amplifier's cross-coupled input
@@ -593,13 +593,7 @@ run by ``bench/model_read_tb.sv`` on the same parameters.
 The result is ``records/yield_sweep.rst``. A walk takes about 0.26 CPU s,
 so 1000 macros take about 17 CPU minutes a corner beside the samples.
 
-A run with 20 samples of each block bench and 20 macros at tt, on the
-schematics of commit ``bfd0051`` with the model of this section, passed
-every macro at codes 7 to 2 and failed every one at code 1, where SAE
-comes at the wordline's 20% point and the nominal differential is 0.2 mV.
-At code 2 the nominal differential is 44.3 mV and a cell 6 sigma weak
-(6.71 uA) gives 35.1 mV, 6.6 offset sigmas, so neither weak cell stopped a
-walk a code higher. The model is 44 mV optimistic at code 2 at tt against
-the transistor slice (Results), so this pass at code 2 does not hold on
-transistors. ``records/yield_sweep.rst`` still holds the sweep of the cell
-before its resizing until the full sweep is run again at every corner.
+``make yield-sweep`` ran at all five corners on the extracted column of this
+revision with 200 samples of each block bench and 1000 macros a corner, its
+corners swept side by side (``YIELD_JOBS``); its record is
+``records/yield_sweep.rst``.

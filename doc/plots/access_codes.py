@@ -4,7 +4,7 @@
 python3 doc/plots/access_codes.py build/signoff/alder_margin/spec/model doc/access_codes.png
 
 The model puts Q t_out after SAE, so a correct read's access is t_sae[code] + t_out, with both
-taken from the block simulations of the model bench at that corner (model.params).
+taken from the block simulations of the model bench at that corner (model_access.params).
 """
 
 import sys
@@ -32,7 +32,7 @@ def parameters(path):
 def main(folder, output):
     figure, axes = figure_against_code()
     for corner in CORNERS:
-        path = Path(folder) / corner / "model.params"
+        path = Path(folder) / corner / "model_access.params"
         if not path.exists():
             raise SystemExit(f"{path} is missing")
         sae, out = parameters(path)

@@ -46,44 +46,48 @@ described in the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-The bitcell and the column slice are drawn, and every bench simulates their
+The cell is sized for its read current: access devices of 0.15/2.5 um give
+8.4 uA at tt, and the code ladder is placed on the wordline, so each code
+adds 55 to 63 mV of bitline differential at tt and 71 to 76 mV at ss. The
+wordline is gated at its driver and ends with the selected delay tap. The
+bitcell and the column slice are drawn, and every bench simulates their
 capacitance-only extraction; the decoder, delay line, input latches and
 timing control are still schematics with estimated wire loads. The table is
-the one that the sign-off run of `signoff/alder_margin.toml` wrote in a
-clean-clone CI run of this revision (all five corners, fixed-seed mismatch
-samples, trapezoidal integration as `doc/speed_settings.rst` gives it);
-`Worst` is the statistic the row names where it has samples. signoff calls a
-row "on the schematic" when any block of its bench is a schematic, so the
-read, screen and leakage rows here are on the extracted column with the
+the one that the sign-off run of `signoff/alder_margin.toml` wrote in the
+clean-clone CI run of 121816d (all five corners, fixed-seed mismatch
+samples, the settings of `doc/speed_settings.rst`); `Worst` is the
+statistic the row names where it has samples. signoff calls a row "on the
+schematic" when any block of its bench is a schematic, so the read, screen,
+ladder and leakage rows here are on the extracted column with the
 schematic periphery, and snm and write trip are on the extracted bitcell
-alone.
+alone. The last three rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard read back at the default code and the codes below it | at least 3 | 3 | codes | tt | 3 | 3 | met on the schematic |
-| model access time against transistors at the same corner | at most 10 | 1.876 | % | sf | 0.763 | 1.876 | met on the schematic |
+| model access time against transistors at the same corner | at most 10 | 1.574 | % | sf | 0.317 | 1.574 | met on the schematic |
 | pattern written and read back, whole macro, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | pattern written and read back, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| read access, clock to valid data, default code, 0 C | at most 5 | 3.9967 | ns | ss | 3.9967 | 3.9967 | met on the schematic |
-| read access, clock to valid data, default code, 85 C | at most 5 | 3.6647 | ns | ss temp=85 | 3.6647 | 3.6647 | met on the schematic |
-| read access at typical, extracted | at most 3 | 2.4792 | ns | tt | 2.4792 | 2.4792 | met on the schematic (stretch) |
-| read energy per 16-bit word | at most 2 | 2.1231 | pJ | tt | 2.1231 | 2.1231 | missed on the schematic |
-| read SNM, mean minus 3 sigma | at least 50 | 80.897 | mV | ff, 3sigma of 40 samples | 80.897 | 262.13 | met |
-| write trip mean, tt | at least 100, at most 900 | 501.29 | mV | tt, mean of 40 samples | 501.29 | 501.29 | met |
-| write trip sigma, tt | no limit | 16.827 | mV | tt, sigma of 40 samples | 16.827 | 16.827 | measured (stretch) |
-| write trip mean, ss | at least 100, at most 780 | 363.05 | mV | ss, mean of 40 samples | 363.05 | 363.05 | met |
-| write trip sigma, ss | no limit | 17.381 | mV | ss, sigma of 40 samples | 17.381 | 17.381 | measured (stretch) |
-| write trip mean, ff | at least 100, at most 1020 | 671.91 | mV | ff, mean of 40 samples | 671.91 | 671.91 | met |
-| write trip sigma, ff | no limit | 15.657 | mV | ff, sigma of 40 samples | 15.657 | 15.657 | measured (stretch) |
-| write trip mean, sf | at least 100, at most 780 | 365.87 | mV | sf, mean of 40 samples | 365.87 | 365.87 | met |
-| write trip sigma, sf | no limit | 17.175 | mV | sf, sigma of 40 samples | 17.175 | 17.175 | measured (stretch) |
-| write trip mean, fs | at least 100, at most 780 | 497.08 | mV | fs, mean of 40 samples | 497.08 | 497.08 | met |
-| write trip sigma, fs | no limit | 16.594 | mV | fs, sigma of 40 samples | 16.594 | 16.594 | measured (stretch) |
-| sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 5.6756 | mV | ss, sigma of 30 samples | 5.5213 | 5.6756 | met on the schematic |
-| array standby leakage | at most 400 | 301.1 | nA | ff | 301.1 | 301.1 | met on the schematic |
-| standby leakage per bit at 37 C | at most 300 | 36.969 | pA | tt temp=37 | 36.969 | 36.969 | met on the schematic (stretch) |
-| smallest step between adjacent delay codes | at least 200 | 275.54 | ps | tt | 275.54 | 275.54 | met on the schematic |
-| code 0 is fastest, each code slower than the one below | at least 0 | 180.22 | ps | ff | 180.22 | 431.21 | met on the schematic |
+| read access, clock to valid data, default code, 0 C | at most 5 | 3.8423 | ns | ss | 3.8423 | 3.8423 | met on the schematic |
+| read access, clock to valid data, default code, 85 C | at most 5 | 3.7172 | ns | ss temp=85 | 3.7172 | 3.7172 | met on the schematic |
+| read access at typical, extracted | at most 3 | 2.3055 | ns | tt | 2.3055 | 2.3055 | met on the schematic (stretch) |
+| read energy per 16-bit word | at most 2 | 1.9132 | pJ | tt | 1.9132 | 1.9132 | met on the schematic |
+| read SNM, mean minus 3 sigma | at least 50 | 241.19 | mV | fs, 3sigma of 40 samples | 241.19 | 314.09 | met |
+| write trip mean, tt | at least 100, at most 900 | 371.2 | mV | tt, mean of 40 samples | 371.2 | 371.2 | met |
+| write trip sigma, tt | no limit | 14.03 | mV | tt, sigma of 40 samples | 14.03 | 14.03 | measured (stretch) |
+| write trip mean, ss | at least 100, at most 780 | 327.89 | mV | ss, mean of 40 samples | 327.89 | 327.89 | met |
+| write trip sigma, ss | no limit | 11.973 | mV | ss, sigma of 40 samples | 11.973 | 11.973 | measured (stretch) |
+| write trip mean, ff | at least 100, at most 1020 | 313.56 | mV | ff, mean of 40 samples | 313.56 | 313.56 | met |
+| write trip sigma, ff | no limit | 17.752 | mV | ff, sigma of 40 samples | 17.752 | 17.752 | measured (stretch) |
+| write trip mean, sf | at least 100, at most 780 | 309.89 | mV | sf, mean of 40 samples | 309.89 | 309.89 | met |
+| write trip sigma, sf | no limit | 12.763 | mV | sf, sigma of 40 samples | 12.763 | 12.763 | measured (stretch) |
+| write trip mean, fs | at least 100, at most 780 | 365.88 | mV | fs, mean of 40 samples | 365.88 | 365.88 | met |
+| write trip sigma, fs | no limit | 14.761 | mV | fs, sigma of 40 samples | 14.761 | 14.761 | measured (stretch) |
+| sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 7.4378 | mV | fs, sigma of 30 samples | 7.3456 | 7.4378 | met on the schematic |
+| array standby leakage | at most 400 | 1239.8 | nA | ff | 1239.8 | 1239.8 | missed, open on the schematic |
+| standby leakage per bit at 37 C | at most 300 | 102.87 | pA | tt temp=37 | 102.87 | 102.87 | met on the schematic (stretch) |
+| smallest step between adjacent delay codes | at least 200 | 210.32 | ps | tt | 210.32 | 210.32 | met on the schematic |
+| code 0 is fastest, each code slower than the one below | at least 0 | 141.07 | ps | ff | 141.07 | 359.56 | met on the schematic |
 | self-checking bench of the controller around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routed controller, violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -91,46 +95,54 @@ alone.
 | hold slack at the slow Liberty corner, 5% derate | at least 0 | 0.287 | ns | tt | 0.287 | 0.287 | met |
 | setup slack at the fast Liberty corner, 5% derate | at least 0 | 3.0759 | ns | tt | 3.0759 | 3.0759 | met |
 | hold slack at the fast Liberty corner, 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
+| growth of the bitline differential at SAE from code 2 to code 4, model against the transistor slice | at most 15 | 17.623 | % | ff | 4.642 | 17.623 | missed, open on the schematic |
+| bitline differential gained per code, codes 1 to 5, least | at least 50 | 54.9 | mV | tt | 54.9 | 71.203 | met on the schematic |
+| bitline differential gained per code, codes 1 to 5, most | at most 100 | 76.021 | mV | ss | 63.487 | 76.021 | met on the schematic |
 
-The read energy is over its limit on the extracted column and open in
-`signoff/pending` after three recorded attempts (`doc/attempts/`). The same
-CI run signed off the drawn cells on their own: `signoff/bitcell.toml`
-(DRC, LVS, read SNM mean minus 3 sigma 80.9 mV at ff over 40 samples a
-corner) and `signoff/column.toml` (DRC, LVS, offset sigma 7.24 mV at tt over
-30 samples) both ended in SIGNOFF PASS, and the planted layout fault (pull-down
-and access widths swapped in the drawn cell) failed the snm row. The
-planted circuit fault (the delay-line bias resistor drawn ten times too
-short) failed the delay_step row, a second planted circuit fault (the
-select labels of the tap multiplexer's lanes 3 and 4 swapped) failed the
-delay_monotonic row, and the planted logic fault (the
-controller's compare taken at the edge that issues the read) failed
-bist_bench. The timed model agreed with the model bench's own transistor
-read within 1.9% at every corner, the controller's bench around the model
-passed its nine cases, and the controller routed with no violation and
-positive slack at both Liberty corners (`doc/bist_flow.rst`). The run ended
-in SIGNOFF OPEN.
+Two rows are missed and open in `signoff/pending`. The array standby
+leakage is 1240 nA at ff, 1.32 V, 85 C against 400 nA: the kit's long
+access device leaks about 4.2 nA a cell from its precharged bitline, ten
+times the minimum-length device that it replaced, so the read current
+needs another lever (`doc/design_notes.rst`). The model's growth of the
+differential from code 2 to code 4 is 17.6% below the transistors' at ff,
+after three recorded attempts (`doc/attempts/`). That run ended in SIGNOFF
+FAIL, because the leakage row was listed only in the next commit; the
+commits after 121816d change only documents, records, plots and
+`signoff/pending`, and were checked by `signoff validate` and `signoff
+lock`, not by a second full run.
+
+The same CI run signed off the drawn cells on their own:
+`signoff/bitcell.toml` (DRC, LVS, read SNM mean minus 3 sigma 241.2 mV at
+fs over 40 samples a corner) and `signoff/column.toml` (DRC, LVS, offset
+sigma 6.56 mV at tt over 30 samples) both ended in SIGNOFF PASS, and the
+planted layout fault (the pull-down drawn with the access device's sizes)
+failed the snm row. The planted circuit faults (the delay-line bias
+resistor drawn ten times too short, and the select labels of the tap
+multiplexer's lanes 3 and 4 swapped) failed delay_step and
+delay_monotonic, and the planted logic fault (the controller's compare
+taken at the edge that issues the read) failed bist_bench. The run took
+252 CPU minutes and 44.4 minutes on eight cores shared with other runs,
+over the 200 CPU minutes that CI is allowed (`doc/cpu_time.rst`).
 
 Further figures of the same run (extracted column):
 
 | Figure | tt | ss 0 C | ss 85 C | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| read access, CLK to Q at code 5 (ns) | 2.48 | 4.00 | 3.66 | 1.64 | 3.06 | 2.85 |
-| first read after EN, EN 3 ns ahead (ns) | 2.46 | 3.99 | 3.63 | 1.63 | 3.06 | 2.81 |
-| read energy a word (pJ) | 2.12 | 1.62 | 1.66 | 2.87 | 1.67 | 1.72 |
+| read access, CLK to Q at code 5 (ns) | 2.31 | 3.84 | 3.72 | 1.62 | 2.90 | 2.90 |
+| read energy a word (pJ) | 1.91 | 1.50 | 1.49 | 2.47 | 1.51 | 1.56 |
 | bit errors in the read bench | 0 | 0 | 0 | 0 | 0 | 0 |
-| highest unselected wordline (VDD) | 0.019 | 0.016 | 0.017 | 0.025 | 0.021 | 0.018 |
-| CLK to SAE at code 0 / 5 / 7, delay_line bench (ns) | 0.45 / 2.02 / 2.68 | 0.72 / 3.15 / 4.15 | | 0.32 / 1.36 / 1.81 | 0.56 / 2.46 / 3.26 | 0.59 / 2.23 / 2.91 |
-| smallest delay step (ps) | 276 | 431 | | 180 | 337 | 291 |
-| EN to bias settled (ns) | 1.55 | 2.30 | | 1.01 | 1.86 | 1.53 |
+| CLK to SAE at code 0 / 5 / 7, delay_line bench (ns) | 0.71 / 1.82 / 2.27 | 1.14 / 3.00 / 3.74 | | 0.51 / 1.27 / 1.58 | 0.87 / 2.26 / 2.80 | 0.94 / 2.27 / 2.80 |
+| EN to bias settled (ns) | 1.44 | 1.57 | | 1.46 | 1.46 | 1.71 |
+| model read current (uA) | 8.41 | 5.80 | | 9.88 | 6.50 | 6.17 |
 
-Standby: 301 nA in the array ground at ff, 1.32 V, 85 C (1.18 nA a bit),
-and 37 pA a bit at tt, 37 C; the whole macro draws 1.19 uA at ff with EN
-low. Each block's bench also ran once at the crossings of the supply,
-temperature and passive ranges (`doc/crossings.rst`), with no bit error and
-no row missed there. The clean-clone CI run of 454be86 took 192 CPU
-minutes and 27.1 minutes on eight cores, within the 200 CPU minutes that CI
-is allowed, though the run of a73c3e0 with the same benches took 238
-(`doc/cpu_time.rst`).
+Every block's bench also ran once at the crossings of the supply,
+temperature and passive ranges (`doc/crossings.rst`), with no bit error;
+the array leakage is over its limit at the fast and hot crossings as at ff.
+`make margin-scan CORNER=ss` passed every code from 7 to 0
+(`records/margin_scan_ss.rst`), and `make yield-sweep` at all five corners
+finds every macro passing codes 7 to 1, with one cell at half the read
+current stopping the walk a code higher in 4% to 15% of the macros
+(`records/yield_sweep.rst`).
 
 The delay curve is from the delay_line runs of the same CI run (schematic
 delay line, `make plots`), and the picture of the drawn column from `make
