@@ -184,7 +184,8 @@ benches again after a change to their generators. `make model-check` runs
 the model against the transistors at every corner and the controller's
 bench around the model, and `make yield-sweep` walks the model's codes over
 many macros with mismatch spreads from the block benches
-(`records/yield_sweep.rst`). The first read after EN
+(`records/yield_sweep.rst`; `YIELD_CORNER=tt,ss,ff,sf,fs YIELD_JOBS=3`
+sweeps every corner, three at a time). The first read after EN
 rises needs EN 3 ns ahead of its clock edge; every other input, and EN for
 later reads, needs 1 ns.
 
@@ -198,7 +199,7 @@ later reads, needs 1 ns.
 | `rtl/` | `bist.sv`, the march self-test controller |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints, timing at the slow and fast Liberty corners |
 | `model/` | `sram16x16_model.sv`, the timed real-number model of the macro (`doc/model.rst`) |
-| `bench/` | ngspice benches, one for each bench name of the limits; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges and `scan.toml` runs the margin scan; the model bench and the controller's bench are scripts with their SystemVerilog testbenches, and `yield.toml` draws the mismatch samples of the yield sweep |
+| `bench/` | ngspice benches, one for each bench name of the limits and `ladder.sp` for the project's ladder rows; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges and `scan.toml` runs the margin scan; the model bench and the controller's bench are scripts with their SystemVerilog testbenches, and `yield.toml` draws the mismatch samples of the yield sweep |
 | `measure/` | measurement code: SNM, Gaussian statistics, sensing window |
 | `signoff/` | the locked limits (a copy, never edited), the configurations (the macro, the drawn bitcell, the drawn column) and the list of open items |
 | `tests/` | pytest tests of the measurement code, their inputs, and the planted faults |
