@@ -56,7 +56,12 @@ than the run would take alone.
      - under 12 s
      - 0.4
 
-The spans add to 312 minutes against the 252 CPU minutes that GNU time
+A second clean-clone run at f726305 (the same benches, documents changed
+only) had the machine to itself: 13,061 s of user and 97 s of system CPU,
+219 CPU minutes, in 30.4 minutes, ending in SIGNOFF OPEN for the macro and
+SIGNOFF PASS for the bitcell and the column.
+
+The spans of the first run add to 312 minutes against the 252 CPU minutes that GNU time
 counted, which is the share of the contention. The run is over the 200 CPU
 minutes of the budget. Against the run of 454be86 (192 CPU minutes) the
 screen costs most of the rise: Gear in place of trapezoidal integration
