@@ -685,3 +685,16 @@ a ratio about sixty times worse than a short one. Floating the bitlines in
 standby would not help, because each bitline would settle where its eight
 high cells feed as much current as its eight low cells draw. The read
 current needs another lever, and the array leakage row is open.
+
+Fix: a stacked access path. Each access path is now a 0.15/2.2 um device at
+the bitline and a 0.15/0.13 um device at the storage node on one strip of
+diffusion, both on the wordline. In standby the node between them rises
+until the short device, which keeps its halo threshold and sees almost no
+drain voltage, carries the path's current, and the cell's access share falls
+from 4.17 to 0.37 nA at ff in the one-cell deck. In a read the short device's
+source sits on the low storage node, so it keeps its gate drive and costs
+little current; at the bitline it would cost a fifth. The leakage bench now
+gives 225.7 nA at ff and 30.7 pA a bit at tt, 37 C, and the read current is
+8.92 uA at tt. The candidates and every figure are in
+``doc/attempts/leakage-1.rst``. The price is two transistors a cell, 512 in
+the array, which every macro simulation carries.

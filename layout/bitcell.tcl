@@ -4,17 +4,24 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set pull_down_w 0.3
 set pull_down_l 0.13
 set access_w 0.15
-set access_l 2.5
+set access_l 2.2
+set stack_l 0.13
 set pull_up_w 0.15
 set pull_up_l 1.5
 
+# Each access path is a stack on one strip of diffusion: the long device at the bitline and a
+# minimum-length device at the storage node, both gated by the wordline, with no contact between
+# them. The short gate sits 0.07 um clear of the NMOS strip, and 0.23 um of diffusion (the
+# diffusion's overhang of a gate) lies between the two gates. The two gates join on the inner
+# side, where the pull-down column stands 0.2 um off the access diffusion to leave room for
+# the joining poly.
 # The access devices and pull-ups are turned so that their long channels run along the bitline,
 # and the cell grows in height rather than width. The vss rail and substrate tap lie on the bottom
 # edge, the vdd rail and n-well tap on the top edge, so rows mirrored in pairs share them.
 # Bitlines and vssa are vertical Metal2, the wordline horizontal Metal1, and vdd and vss are
 # strapped on vertical Metal3.
 proc draw_bitcell {} {
-    global pull_down_w pull_down_l access_w access_l pull_up_w pull_up_l
+    global pull_down_w pull_down_l access_w access_l stack_l pull_up_w pull_up_l
 
     set access [core::mos sg13_lv_nmos $access_w $access_l]
     set pull_down [core::mos sg13_lv_nmos $pull_down_w $pull_down_l]
@@ -26,7 +33,9 @@ proc draw_bitcell {} {
     # contact regions are at least 0.3 um across, and a gate overhangs its channel by 0.18 um
     set n_half [expr {max(0.15, $pull_down_w / 2.0, $access_w / 2.0)}]
     set p_half [expr {max(0.15, $pull_up_w / 2.0)}]
-    set access_reach [expr {$access_w / 2.0 + 0.18}]
+    # the gates overhang the diffusion by 0.18 um; the joining poly runs 0.07 um off it, 0.13 wide
+    set access_reach [expr {$access_w / 2.0 + 0.2}]
+    set stack_gap 0.23
     set pull_up_reach [expr {$pull_up_w / 2.0 + 0.18}]
     set pull_up_end [expr {$pull_up_pitch + 0.15}]
 
@@ -47,7 +56,10 @@ proc draw_bitcell {} {
 
     # rows: NMOS strip, qb branch, pull-up drains, q branch, wordline, bitline contacts
     set y_n [expr {0.15 + 0.21 + $n_half}]
-    set y_bl [expr {$y_n + 2 * $access_pitch}]
+    set y_short [expr {$y_n + $n_half + 0.07}]
+    set y_long [expr {$y_short + $stack_l + $stack_gap}]
+    set y_access [expr {$y_long + $access_l / 2.0}]
+    set y_bl [expr {$y_access + $access_pitch}]
     set y_up [expr {$y_n + $n_half + 0.31 + 0.31 + $pull_up_end}]
     set y_drain [expr {$y_up - $pull_up_pitch}]
     set y_qb [expr {$y_n + $n_half + 0.22}]
@@ -67,7 +79,25 @@ proc draw_bitcell {} {
     # devices
     foreach side {left right} {
         set mirror [expr {$side eq "right"}]
-        core::place $access [flip $mirror $x_bl $width] [expr {$y_n + $access_pitch}] 90
+        core::place $access [flip $mirror $x_bl $width] $y_access 90
+        # the long device's own lower contact gives way to the short device: its contact, the
+        # widened diffusion and the Metal1 over it are erased, and a plain strip of diffusion
+        # runs down to the storage node's contact on the NMOS strip
+        set x_a [flip $mirror $x_bl $width]
+        set y_c [expr {$y_access - $access_pitch}]
+        core::clear ndiffc [expr {$x_a - 0.08}] [expr {$y_c - 0.08}] [expr {$x_a + 0.08}] [expr {$y_c + 0.08}]
+        core::clear m1 [expr {$x_a - 0.2}] [expr {$y_c - 0.2}] [expr {$x_a + 0.2}] [expr {$y_c + 0.2}]
+        core::clear ndiff [expr {$x_a - 0.2}] [expr {$y_c - 0.2}] [expr {$x_a + 0.2}] [expr {$y_long - 0.001}]
+        core::rect ndiff [expr {$x_a - $access_w / 2.0}] $y_n [expr {$x_a + $access_w / 2.0}] $y_long
+        # the storage node's contact, where the stack meets the NMOS strip
+        core::rect ndiff [expr {$x_a - 0.15}] [expr {$y_n - 0.15}] [expr {$x_a + 0.15}] [expr {$y_n + 0.15}]
+        core::rect ndiffc [expr {$x_a - 0.08}] [expr {$y_n - 0.08}] [expr {$x_a + 0.08}] [expr {$y_n + 0.08}]
+        core::rect m1 [expr {$x_a - 0.13}] [expr {$y_n - 0.08}] [expr {$x_a + 0.13}] [expr {$y_n + 0.08}]
+        # short device's gate, and the poly that joins it to the long gate on the inner side
+        core::rect poly [expr {$x_a - $access_w / 2.0 - 0.18}] $y_short \
+            [expr {$x_a + $access_w / 2.0 + 0.18}] [expr {$y_short + $stack_l}]
+        core::rect poly [flip $mirror [expr {$x_bl + $access_w / 2.0 + 0.07}] $width] $y_short \
+            [flip $mirror [expr {$x_bl + $access_reach}] $width] [expr {$y_long + 0.1}]
         core::place $pull_down [flip $mirror $x_gate $width] $y_n
         core::place $pull_up [flip $mirror $x_up $width] $y_up 90
 
