@@ -42,9 +42,10 @@ def main():
     print()
     print(".save i(vssa) i(vdd) " + " ".join(f"v(xmacro.xcol{c}.q{r}) v(xmacro.xcol{c}.qb{r})"
                                              for c in range(COLUMNS) for r in range(ROWS)))
-    # uic: the operating point of 25 latches and 256 cells needs source stepping for minutes,
-    # while every node not set here settles from 0 V within the first few nanoseconds
-    print(f".tran 100p {(SETTLE + WINDOW) * 1e9:.0f}n 0 1n uic")
+    # start from the operating point, which holds every node set here at its .ic value. A start
+    # with uic left the node between each cell's two access devices charging through the window,
+    # so the whole-macro current read 1.2 to 27 times its settled value.
+    print(f".tran 100p {(SETTLE + WINDOW) * 1e9:.0f}n 0 1n")
     print()
     print(".control")
     print("run")

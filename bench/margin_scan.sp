@@ -146,8 +146,10 @@ aresult [done_d pass_valid_d pass_code2_d pass_code1_d pass_code0_d passed3_d pa
 * 16 writes and eight elements of 48 operations, if every code passes, end with done near 4205 ns
 * direct Newton never settles the macro's latches, so go straight to gmin stepping. Gear, because
 * trapezoidal integration at this reltol read row 0 inverted in every column at tt after the code
-* stepped to 3, where the ladder bench gives 187 mV (doc/design_notes.rst)
-.option noopiter method=gear
+* stepped to 3, where the ladder bench gives 187 mV (doc/design_notes.rst). Every node gets 1 Tohm
+* to ground: when a wordline falls, the node between a cell's two access devices is left floating
+* below ground, and without a path of its own Gear stopped with 'timestep too small' at tt.
+.option noopiter method=gear rshunt=1e12
 .tran 50p 4300n 0 200p
 
 .control

@@ -143,9 +143,38 @@ figures fall outside what the specification asks at its own corners, and
 none of them is a limit at a crossing. The smallest step is 192 ps at
 ff_hot_low and 151 ps at ff_res_wcs, where the specification asks 200 ps at
 tt only. The gain a code falls to 34 to 54 mV at the fast and hot crossings,
-where the project's ladder rows hold 50 to 100 mV at tt and ss only. The
-array standby current at the fast and hot crossings is 1178 and 1240 nA,
-against the 400 nA that the specification asks at ff, 1.32 V, 85 C; the
-same figure at ff is open in ``signoff/pending`` (``doc/design_notes.rst``,
-Standby leakage of the long access device). The array current at 0 C is a
-few nanoamps of settling current.
+where the project's ladder rows hold 50 to 100 mV at tt and ss only.
+
+The figures above are from the cell with a single 0.15/2.5 um access
+device. With it the array standby current at the fast and hot crossings
+was 1178 and 1240 nA. The stacked access path (``doc/design_notes.rst``,
+Standby leakage of the long access device) gives 8.92 against 8.41 uA of
+read current at tt, and the leakage bench alone was run again at the
+crossings on it (``signoff sim bench/crossings.toml leakage`` at commit
+890a5ee, extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Array (nA)
+     - Whole macro (nA)
+   * - ss
+     - 3.8
+     - 47
+   * - ff_hot_low
+     - 191.3
+     - 1124
+   * - ss_hot_high
+     - 6.0
+     - 191
+   * - ss_res_bcs
+     - 3.8
+     - 44
+   * - ff_res_wcs
+     - 225.7
+     - 1314
+
+Every crossing is inside the 400 nA that the specification asks at ff,
+1.32 V, 85 C. The array current at 0 C is a few nanoamps of settling
+current.

@@ -210,13 +210,13 @@ closes with SAE. At the other corners the energy is 1.50 pJ (ss),
 2.47 pJ (ff), 1.51 pJ (sf) and 1.56 pJ (fs).
 
 Standby with EN low, from a transient with every cell held in a stated
-pattern: 1240 nA in the array ground at ff, 1.32 V, 85 C (4.8 nA a bit),
-2.19 uA for the whole macro there, and 103 pA a bit at tt, 37 C. The array
-figure is over the specification's 400 nA. Each cell leaks about 4.2 nA
-from its precharged bitline through its long access device, which the
-kit's long-channel devices allow where its minimum-length ones do not
-(``doc/design_notes.rst``, Standby leakage of the long access device), and
-it is open in ``signoff/pending``.
+pattern: 225.7 nA in the array ground at ff, 1.32 V, 85 C (0.88 nA a bit),
+1.31 uA for the whole macro there, and 30.7 pA a bit at tt, 37 C, against
+the specification's 400 nA and 300 pA. Each access path is a stack of the
+long device at the bitline and a minimum-length device at the storage node.
+The short device keeps the kit's halo threshold, so in standby it holds
+the current from the precharged bitline to about 0.4 nA a cell at ff,
+where the long device alone leaked 4.2 nA.
 
 Statistical margins
 -------------------
@@ -408,8 +408,9 @@ model-check`` runs the model bench at every corner and that testbench.
 Layout
 ------
 
-The bitcell is 3.05 by 3.90 um, with its long access and pull-up devices
-turned so that their channels run along the bitline. The column slice
+The bitcell is 3.05 by 3.96 um, with its long access and pull-up devices
+turned so that their channels run along the bitline. Each access stack is
+drawn on one strip of diffusion with no contact between its two gates. The column slice
 (sixteen cells, precharge and equalizer, write driver and sense amplifier)
 is 3.05 um wide. The sense amplifier's input pair is interdigitated ABBA
 in a common centroid with end dummies and every finger's current in the

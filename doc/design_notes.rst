@@ -698,3 +698,36 @@ gives 225.7 nA at ff and 30.7 pA a bit at tt, 37 C, and the read current is
 8.92 uA at tt. The candidates and every figure are in
 ``doc/attempts/leakage-1.rst``. The price is two transistors a cell, 512 in
 the array, which every macro simulation carries.
+
+Screen stopped on the stacked access path
+-----------------------------------------
+
+With the stacked access path the screen stopped with 'timestep too small'
+and no node named: at tt at 346.8 ns under its own settings (Gear, default
+reltol, 200 ps), and at ss at 201.2 ns and at tt, ss and fs elsewhere with
+a looser reltol or a 1 ns step. The same settings ran the cell with one
+access device past the same point. The node between the two access devices
+of a cell is the cause. When the wordline falls after a read it couples
+that node about 0.5 V below ground (a one-cell deck gives -0.45 to -0.62 V
+at every corner, and the macro at ss shows -0.44 V in row 15 of every
+column), where the junction to the substrate holds it, and with both
+devices off it has no other path. The kick is physical: in the one-cell
+deck at tt the node comes back to -0.22 V within 1.5 ns and to -0.12 V by
+the next read, through the junction. The screen and the margin scan
+now give every node 1 Tohm to ground (``rshunt``), 1.3 pA at the supply,
+which keeps the matrix well conditioned with the node floating. The read,
+model and ladder benches at reltol 1e-4 did not stop and keep their
+settings.
+
+Whole-macro standby current read before it settled
+--------------------------------------------------
+
+The leakage bench started its transient with uic and averaged from 20 to
+30 ns. With the stacked access path the node between each cell's two
+access devices was still charging from its bitline in that window, so the
+whole-macro current read 1309 nA at ff and 178 nA at tt where the same deck
+started from its operating point gives 1077 and 20.8 nA (the
+characterization's idle bench found the same). The array current moved by
+1.2% at ff and less at tt. The bench now starts from the operating point,
+which holds every cell and output latch at its .ic value, for about 40 CPU
+seconds more a run.

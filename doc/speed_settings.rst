@@ -674,3 +674,24 @@ three settings, each after a run that failed (``doc/design_notes.rst``):
 - The sa_offset search caps its step at 100 ps. At 200 ps one trial near
   the latch's balance point stopped at fs; at 100 ps, at 50 ps and under
   Gear the same trial gave the same offset.
+
+Settings changed with the stacked access path
+---------------------------------------------
+
+The screen and the margin scan give every node 1 Tohm to ground
+(``rshunt=1e12``). Under their settings the screen with the stacked cell
+stopped with 'timestep too small' at tt at 346.8 ns, and with reltol 3e-3
+and a 1 ns step at tt, ss and fs (``doc/design_notes.rst``). With the shunt
+and the settings otherwise unchanged it ran to its end at every corner,
+with three codes passed, no error and pass code 3 at each, as the cell with
+one access device gave (``signoff sim`` of the screen deck with the shunt at
+tt, ss, ff, sf and fs, commit 890a5ee). The shunt draws 1.3 pA from a node
+at the supply, and the screen's figures are counts.
+
+Two cheaper settings were measured on the first 150 ns of the screen at tt
+with the stacked cell (one run each, Newton iterations of the transient):
+Gear with a 1 ns step took 5,207 iterations against 6,071 with 200 ps, and
+with reltol 2e-3 as well 4,561. A charge tolerance of 1e-13 took 3,841 but
+stopped the screen and the read bench at ss near 200 ns. Neither looser
+setting is used, because reltol 3e-3 with a 1 ns step stopped at three
+corners even with the shunt.
