@@ -295,8 +295,10 @@ names the test or run that covers it. A run named as pending is listed in
      - The project's rules script had a passing and a failing layout for
        only 4 of its 11 rules.
      - medium
-     - A case pair for every rule.
-     - pending: tests of the rules script
+     - A case pair for every rule, and the report names the rules that
+       found nothing to measure in each layout.
+     - ``tests/test_layout_rules.py``: a passing and a failing layout for
+       LU.b and for each of the eleven wide-line spacing rules
    * - 27
      - The read bench generator's comment said that a run without the
        extracted column stops, which holds only under signoff.

@@ -62,6 +62,7 @@ class Result:
     rule: str
     violations: int
     summary: str
+    measured: bool = True
 
 
 # loading
@@ -144,7 +145,7 @@ def farthest_nplus(nplus, ties):
 def latchup(layout):
     nplus, ties = nplus_and_ties(layout)
     if nplus.is_empty():
-        return Result(LATCHUP_RULE, 0, "no N+ Activ outside a well")
+        return Result(LATCHUP_RULE, 0, "no N+ Activ outside a well", measured=False)
 
     uncovered = (nplus - reach(ties, to_dbu(layout, LATCHUP_REACH))).merged()
     farthest = farthest_nplus(nplus, ties)
@@ -168,7 +169,7 @@ def wide_spacing(layout, rule):
     half = to_dbu(layout, rule.width / 2)
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
-        return Result(rule.name, 0, f"no line wider than {rule.width:g} um")
+        return Result(rule.name, 0, f"no line wider than {rule.width:g} um", measured=False)
 
     space = to_dbu(layout, rule.space)
     markers = wide_pairs(metal, wide, rule, layout, space).polygons(1).merged()
@@ -204,9 +205,12 @@ def main(paths):
             continue
 
         print(path)
-        for result in measure(layout):
+        results = measure(layout)
+        for result in results:
             print(f"  {result.rule}: {result.violations} violations, {result.summary}")
             violations += result.violations
+        idle = [result.rule for result in results if not result.measured]
+        print(f"  nothing to measure: {', '.join(idle) if idle else 'none'}")
 
     if errors:
         return 2

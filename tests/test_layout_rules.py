@@ -83,10 +83,21 @@ def load_lines(path, boxes):
 CASES = {
     # rule: wide width, narrow width, space just under the rule
     "M1.e": (0.4, 0.3, 0.215),
-    "M3.e": (0.5, 0.39, 0.235),
+    "M1.f": (12.0, 10.0, 0.595),
+    "M2.e": (0.5, 0.39, 0.235),
     "M2.f": (12.0, 10.0, 0.595),
+    "M3.e": (0.5, 0.39, 0.235),
+    "M3.f": (12.0, 10.0, 0.595),
+    "M4.e": (0.5, 0.39, 0.235),
+    "M4.f": (12.0, 10.0, 0.595),
+    "M5.e": (0.5, 0.39, 0.235),
+    "M5.f": (12.0, 10.0, 0.595),
     "TM2.bR": (6.0, 5.0, 4.995),
 }
+
+
+def test_every_rule_has_cases():
+    assert set(CASES) == set(RULES)
 
 
 @pytest.mark.parametrize("name", CASES)
@@ -160,6 +171,22 @@ def test_command_line(tmp_path):
     assert run.returncode == 0, run.stderr
     passed = [line for line in run.stdout.splitlines() if ": 0 violations" in line]
     assert len(passed) == 1 + len(rules.SPACING_RULES)
+    idle = [name for name in RULES if name != "M1.e"]
+    assert f"  nothing to measure: {', '.join(idle)}" in run.stdout.splitlines()
+
+
+def test_report_names_idle_rules(tmp_path, capsys):
+    boxes = tie() + [nplus(5.0)]
+    for name in ("M1.e", "TM2.bR"):
+        boxes += lines(RULES[name], *CASES[name][:2], RULES[name].space)
+    assert rules.main([write_cell(tmp_path / "cell.gds", boxes)]) == 0
+    report = capsys.readouterr().out.splitlines()
+    idle = [name for name in RULES if name not in ("M1.e", "TM2.bR")]
+    assert report[-1] == f"  nothing to measure: {', '.join(idle)}"
+
+    metal = tie() + [nplus(5.0)] + [(RULES[name].layer, (0.0, 0.0, 12.0, 60.0)) for name in RULES]
+    assert rules.main([write_cell(tmp_path / "wide.gds", metal)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "  nothing to measure: none"
 
 
 def test_any_failing_file_fails(tmp_path):
