@@ -184,8 +184,9 @@ def render(runs, config, revision):
         "Each input is driven from an ideal step (1 ps edge) through 1 kohm, one pin at a time, while the",
         "others rest low. The capacitance is the charge drawn in one rising edge and returned in one",
         "falling edge, each integrated over 0.95 ns, divided by twice VDD. CLK is stepped with EN low, so",
-        "its edge starts no access. D is stepped with WE high and CLK low, which opens the data latches and",
-        "gives the larger of the two loads that a D pin can present. Every bit of a bus is listed.",
+        "its edge starts no access. D is stepped with WE high and CLK low, so that its data latch is open",
+        "as in the set-up of a write. With WE low the pin sees only the closed pass gate of its latch,",
+        "which is not measured here. Every bit of a bus is listed.",
         f"Bench pin_cap, on the {netlist_sentence(runs, 'pin_cap')}.")
     lines += table(["Pin", *(f"{name} (fF)" for name in pin_corners)],
                    [[pin_label(pin), *(figure(runs["pin_cap", c]["figures"][f"{pin}_ff"]) for c in pin_corners)]
