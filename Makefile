@@ -58,7 +58,7 @@ test: all
 # datasheet curves from the last sign-off run (needs matplotlib)
 plots:
 	python3 doc/plots/delay_codes.py build/signoff/alder_margin/spec/delay_line doc/delay_codes.png
-	python3 doc/plots/access_codes.py build/signoff/alder_margin/spec/model doc/access_codes.png
+	python3 doc/plots/access_codes.py build/signoff/alder_margin/spec/model records/yield_sweep.rst doc/access_codes.png
 	python3 doc/plots/statistics.py build/signoff/alder_margin/spec doc
 	python3 doc/plots/yield_codes.py records/yield_sweep.rst doc/yield_codes.png
 

@@ -11,7 +11,7 @@ march self-test controller walks that code downward in production to find
 weak cells and to choose the code that the part ships with.
 
 Unless a figure says otherwise it comes from the clean-clone CI run named
-in ``doc/cpu_time.rst`` (commit 121816d), on the whole macro with sixteen extracted column
+in ``doc/cpu_time.rst`` (commit CIRUN), on the whole macro with sixteen extracted column
 slices and the schematic decoder, delay line, input latches and timing
 control. Corners are tt (1.20 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V,
 85 C), sf (1.08 V, 0 C) and fs (1.08 V, 85 C); ss at 85 C is given where
@@ -51,6 +51,43 @@ Pins
      - supply
      - one supply for the array and the periphery
 
+Input capacitance, the charge a pin draws over one edge through 1 kohm
+divided by VDD, averaged over its rising and falling edge (pin_cap bench of
+``make characterize``, ``records/characterize.rst``, extracted column; the
+largest bit of a bus):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt (fF)
+     - ss 0 C (fF)
+     - ff (fF)
+   * - CLK
+     - 8.14
+     - 7.79
+     - 8.48
+   * - EN
+     - 2.29
+     - 2.21
+     - 2.35
+   * - WE
+     - 4.06
+     - 3.88
+     - 4.25
+   * - A[3:0]
+     - 2.29
+     - 2.22
+     - 2.35
+   * - D[15:0], data latch open (WE high)
+     - 2.28
+     - 2.23
+     - 2.35
+   * - CODE[2:0]
+     - 2.28
+     - 2.22
+     - 2.35
+
 Operation
 ---------
 
@@ -73,7 +110,20 @@ after power-up until the first read.
 The delay-line bias starts when EN rises and settles from above in 1.4 ns
 at tt, 1.6 ns at ss and 1.7 ns at fs. The first read after EN therefore
 needs EN 3 ns ahead of its rising edge, where later accesses need the
-ordinary 1 ns setup. EN may stay high between accesses.
+ordinary 1 ns setup. With EN high every rising edge of CLK starts an
+access, so a cycle without an access needs EN low. EN may stay high between
+accesses with the clock stopped, at the cost of the delay-line bias (3.9 to
+9.0 uA, see Power).
+
+Power-up
+~~~~~~~~
+
+The macro needs no reset. After power-up every cell holds an unknown value,
+and Q and the input latches are undefined. The first access may be a read or
+a write, and it needs EN high at least 3 ns before its rising edge, like any
+first access after EN rises. A read of a row not written since power-up
+returns that row's unknown contents, and Q is defined from the first read
+on.
 
 Timing
 ------
@@ -92,11 +142,11 @@ Timing
    * - hold after the falling edge
      - 0 ns
    * - access, CLK to Q at 50%, code 5, ss 1.08 V 0 C
-     - 3.84 ns (limit 5 ns)
+     - 3.86 ns (limit 5 ns)
    * - access, code 5, ss 1.08 V 85 C
-     - 3.72 ns (limit 5 ns)
+     - 3.73 ns (limit 5 ns)
    * - access, code 5, tt
-     - 2.31 ns (stretch limit 3 ns)
+     - 2.30 ns (stretch limit 3 ns)
 
 Access at code 5 at every corner, from the read bench (CLK to Q, Q loaded
 with 10 fF, the worst bit of sixteen reads and the first read after EN):
@@ -112,25 +162,25 @@ with 10 fF, the worst bit of sixteen reads and the first read after EN):
      - sf
      - fs
    * - access (ns)
-     - 2.31
-     - 3.84
-     - 3.72
-     - 1.62
-     - 2.90
+     - 2.30
+     - 3.86
+     - 3.73
+     - 1.60
+     - 2.89
      - 2.90
    * - first read after EN, EN 3 ns ahead (ns)
-     - 2.31
-     - 3.84
-     - 3.72
-     - 1.61
-     - 2.90
+     - 2.30
+     - 3.86
+     - 3.73
+     - 1.59
+     - 2.89
      - 2.90
 
 Code 0 fires SAE about 0.1 ns after the wordline reaches half swing (117 ps
 at tt, 219 ps at ss, ladder bench), and every later code adds about 215 ps
-at tt and 360 ps at ss. The cell's read current of 8.4 uA at tt (5.8 uA at
-ss) then adds 55 to 63 mV of nominal bitline differential a code at tt and
-71 to 76 mV at ss, so every code of the walk moves the sensing window by a
+at tt and 360 ps at ss. The cell's read current of 8.9 uA at tt (6.1 uA at
+ss) then adds 65 to 69 mV of nominal bitline differential a code at tt and
+75 to 85 mV at ss over codes 1 to 5, so every code of the walk moves the sensing window by a
 step that a weak cell can fall through. The ladder bench reads one extracted
 column slice through the decoder, delay line and timing control at every
 code:
@@ -148,23 +198,23 @@ code:
      - 6
      - 7
    * - differential at SAE, tt (mV)
-     - 9
-     - 64
-     - 126
-     - 188
-     - 250
-     - 314
-     - 377
-     - 440
+     - -1
+     - 68
+     - 134
+     - 200
+     - 266
+     - 331
+     - 398
+     - 462
    * - differential at SAE, ss (mV)
-     - 14
-     - 88
-     - 163
-     - 236
-     - 307
-     - 383
-     - 465
-     - 550
+     - 5
+     - 90
+     - 168
+     - 243
+     - 320
+     - 396
+     - 481
+     - 569
 
 The sense-enable delay, CLK to SAE, against code (delay_line bench,
 schematic delay line loaded with sixteen sense amplifiers):
@@ -202,21 +252,93 @@ the model bench at each corner):
 Power
 -----
 
-The read energy is 1.91 pJ a word at tt, averaged over fifteen reads in a
+The read energy is 1.92 pJ a word at tt, averaged over fifteen reads in a
 row that toggle every bit, each with its following precharge (read bench,
 extracted column), against the specification's 2 pJ. The cell swings its
 bitline by about a third of the supply at code 5, because the wordline
-closes with SAE. At the other corners the energy is 1.50 pJ (ss),
-2.47 pJ (ff), 1.51 pJ (sf) and 1.56 pJ (fs).
+closes with SAE. At the other corners the energy is 1.51 pJ (ss),
+2.46 pJ (ff), 1.52 pJ (sf) and 1.56 pJ (fs).
+
+Supply current without an access, averaged over whole 10 ns clock periods
+(idle_current bench of ``make characterize``, ``records/characterize.rst``,
+extracted column). A cycle with EN high always holds an access, so that
+state is given as a read of the same row in every cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - tt (uA)
+     - ss 0 C (uA)
+     - ss 85 C (uA)
+     - ff (uA)
+     - sf (uA)
+     - fs (uA)
+   * - EN low, clock stopped
+     - 0.021
+     - 0.002
+     - 0.015
+     - 1.07
+     - 0.011
+     - 0.153
+   * - EN low, clock running
+     - 5.64
+     - 4.90
+     - 4.93
+     - 7.64
+     - 5.04
+     - 5.20
+   * - EN high, clock stopped
+     - 5.74
+     - 3.90
+     - 4.06
+     - 8.96
+     - 4.51
+     - 5.35
+   * - EN high, a read of one row every cycle
+     - 136
+     - 119
+     - 118
+     - 160
+     - 120
+     - 124
 
 Standby with EN low, from a transient with every cell held in a stated
-pattern: 225.7 nA in the array ground at ff, 1.32 V, 85 C (0.88 nA a bit),
-1.31 uA for the whole macro there, and 30.7 pA a bit at tt, 37 C, against
+pattern: 228.5 nA in the array ground at ff, 1.32 V, 85 C (0.89 nA a bit),
+1.08 uA for the whole macro there, and 32.0 pA a bit at tt, 37 C, against
 the specification's 400 nA and 300 pA. Each access path is a stack of the
 long device at the bitline and a minimum-length device at the storage node.
 The short device keeps the kit's halo threshold, so in standby it holds
 the current from the precharged bitline to about 0.4 nA a cell at ff,
 where the long device alone leaked 4.2 nA.
+
+Standby current at every corner (leakage bench of ``make characterize``,
+``records/characterize.rst``, EN low, clock stopped, extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss 0 C
+     - ss 85 C
+     - ff
+     - sf
+     - fs
+   * - array, into the array ground (nA)
+     - 6.72
+     - 0.92
+     - 3.30
+     - 228
+     - 3.30
+     - 71.7
+   * - whole macro, from VDD (nA)
+     - 20.8
+     - 1.77
+     - 14.7
+     - 1077
+     - 11.4
+     - 153
 
 Statistical margins
 -------------------
@@ -235,19 +357,19 @@ SNM is Seevinck's largest square in the worse lobe of the read butterfly
      - Samples
    * - read SNM, mean - 3 sigma, extracted cell
      - at least 50 mV
-     - 241.2 mV at fs
+     - 232.1 mV at fs
      - 40 a corner
    * - write trip, mean - 4 sigma, extracted cell
      - at least 100 mV
-     - 242.6 mV at ff
+     - 159.3 mV at sf
      - 40 a corner
    * - write trip, mean + 4 sigma
      - at most VDD - 300 mV
-     - 427.3 mV at tt, 424.9 mV at fs (limit 780 mV at fs)
+     - 409.0 mV at fs (limit 780 mV), 398.3 mV at tt (limit 900 mV)
      - 40 a corner
    * - sense-amplifier offset sigma, populated bitline, untrimmed
      - at most 10 mV
-     - 7.44 mV at fs (extracted column, macro configuration), standard error 0.98 mV
+     - 6.90 mV at sf (extracted column, macro configuration; 6.62 mV at tt in the column's), standard error 0.91 mV
      - 30 a corner
 
 The offset sigma is quoted from whichever of the macro's and the column's
@@ -365,37 +487,37 @@ growth on its transistor slice.
      - sf
      - fs
    * - read current (uA)
-     - 8.41
-     - 5.80
-     - 9.88
-     - 6.50
-     - 6.17
+     - 8.92
+     - 6.05
+     - 10.54
+     - 6.81
+     - 6.55
    * - access, model against transistors (%)
-     - 1.15
      - 1.44
-     - 0.32
-     - 1.57
-     - 0.95
+     - 1.62
+     - 0.84
+     - 1.47
+     - 1.04
    * - growth from code 2 to code 4, transistors (mV)
-     - 124.3
-     - 147.5
-     - 95.8
-     - 120.5
-     - 110.9
+     - 132.7
+     - 151.7
+     - 102.0
+     - 125.5
+     - 117.2
    * - the same, model (mV)
-     - 118.5
-     - 139.6
-     - 78.9
-     - 114.9
-     - 104.6
+     - 125.7
+     - 143.8
+     - 81.3
+     - 119.9
+     - 110.0
    * - slope difference (%)
-     - 4.6
-     - 5.4
-     - 17.6
-     - 4.7
-     - 5.7
+     - 5.2
+     - 5.2
+     - 20.3
+     - 4.4
+     - 6.1
 
-At ff the model's growth is 18% below the transistors', because its bitline
+At ff the model's growth is 20% below the transistors', because its bitline
 capacitance comes from a deck in which the other bitline floats and follows
 the discharged one through the sense amplifier; the model is pessimistic
 there (``doc/attempts/model_slope-1.rst`` to ``model_slope-3.rst``).
@@ -408,7 +530,7 @@ model-check`` runs the model bench at every corner and that testbench.
 Layout
 ------
 
-The bitcell is 3.05 by 3.96 um, with its long access and pull-up devices
+The bitcell is 3.05 by 3.94 um, with its long access and pull-up devices
 turned so that their channels run along the bitline. Each access stack is
 drawn on one strip of diffusion with no contact between its two gates. The column slice
 (sixteen cells, precharge and equalizer, write driver and sense amplifier)

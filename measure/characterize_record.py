@@ -220,15 +220,13 @@ def render(runs, config, revision):
         "The sign-off configuration's leakage bench (``bench/leakage.sp``) is run unchanged. EN is low, the",
         "clock is stopped low, every input is held low through a kit buffer, and the cells and output",
         "latches are set by .ic as above. The currents are averaged from 20 ns to 30 ns after a start",
-        f"from uic. Bench leakage, on the {netlist_sentence(runs, 'leakage')}.")
+        f"from the operating point. Bench leakage, on the {netlist_sentence(runs, 'leakage')}.")
     lines += table(["Figure", *ALL_CORNERS],
                    [[words, *(figure(runs["leakage", c]["figures"][name]) for c in ALL_CORNERS)]
                     for name, words in LEAKAGE])
     lines += paragraph(
-        f"The macro figure is {min(ratios):.2g} to {max(ratios):.2g} times the idle current with EN low and the",
-        "clock stopped, which starts from the operating point. After the start from uic the node between",
-        "the two access devices of every cell is still charging by leakage 20 ns later, and the macro",
-        "figure of this bench includes that charge.")
+        f"The macro figure is {min(ratios):.3f} to {max(ratios):.3f} times the idle current with EN low and",
+        "the clock stopped, which the idle bench takes over whole clock periods of its own transient.")
 
     heading("Runs", "-")
     lines += paragraph("CPU time of each run, user and system, from GNU time around ``signoff sim`` (s):")

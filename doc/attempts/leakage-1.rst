@@ -61,16 +61,18 @@ Change: the long device at the bitline shortened to 0.15/2.2 um and a
 0.15/0.13 um device added at the storage node on the same strip of
 diffusion, with no contact between the gates (``xschem/bitcell.sch``,
 ``layout/bitcell.tcl``). The two gates join on the inner side, so the
-pull-down column moved 0.02 um inwards; the cell is 0.06 um taller
-(3.05 by 3.96 um). The planted layout fault now draws the pull-down with
+pull-down column moved 0.02 um inwards; the cell is 0.04 um taller
+(3.05 by 3.94 um). The planted layout fault now draws the pull-down with
 the long access device's sizes (0.15/2.2 um).
 
 Result (``signoff sim signoff/alder_margin.toml BENCH --corner C``, extracted
 bitcell and column, schematic periphery, at this change):
 
 - leakage: 225.7 nA in the array ground at ff (0.88 nA a cell), and
-  30.7 pA a bit at tt, 37 C (102.9 pA before); the whole macro 1309 nA at
-  ff and 192 nA at tt, 37 C;
+  30.7 pA a bit at tt, 37 C (102.9 pA before). Started from its operating
+  point rather than with uic, as the bench is now, it gives 228.5 nA and
+  32.0 pA, and the whole macro 1077 nA at ff (``doc/design_notes.rst``,
+  Whole-macro standby current read before it settled);
 - read at tt: no bit error, access 2.298 ns, energy 1.921 pJ (1.913 before);
 - ladder: 64.5 to 69.3 mV a code at tt and 74.7 to 84.6 mV at ss over codes 1
   to 5 (55 to 63 and 71 to 76 before), 331 mV at code 5 at tt (0.28 VDD);
