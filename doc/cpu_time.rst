@@ -2,6 +2,74 @@ CPU time
 ========
 
 The latest figures are from one ``.ci/run`` in a clean clone with an empty
+HOME, on the eight cores of this machine, at commit 7f55cb3 (the stacked
+access path, the screen's node shunt, the leakage bench started from its
+operating point). GNU time around the test command gave 14,915 s of user
+and 84 s of system CPU, 250 CPU minutes, and the run took 45.1 minutes. Two
+characterization runs (one thread each) and a yield walk at the lowest
+priority shared the machine for the whole run, so the spans below, from
+each run's deck to the last line of its log, are longer than the runs' CPU
+time. The screen's runs had 1,580 s of CPU after 2,128 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Span a run
+     - Span, minutes
+   * - screen, Gear with a node shunt, 170 cycles
+     - 5
+     - 38.0 to 41.4 min
+     - 199.6
+   * - read, 38 cycles at reltol 1e-4, extracted column
+     - 6
+     - 12.8 to 14.2 min
+     - 81.7
+   * - model, block sims and a two-cycle macro read
+     - 5
+     - 133 to 157 s
+     - 12.1
+   * - sa_offset, eight-step bisection
+     - 150
+     - 2 to 7 s
+     - 11.2
+   * - delay_line
+     - 5
+     - 56 to 84 s
+     - 5.9
+   * - snm, write_trip
+     - 400
+     - under 1 s
+     - 3.9
+   * - bist_flow
+     - 1
+     - 135 s
+     - 2.3
+   * - leakage, from the operating point
+     - 2
+     - 45 to 67 s
+     - 1.9
+   * - ladder, one column slice
+     - 2
+     - 49 to 57 s
+     - 1.8
+
+The run is over the 200 CPU minutes of the budget, by more than the run of
+f726305 (219 CPU minutes alone). The stacked access path adds two
+transistors a cell, 512 in the array, which every macro simulation carries:
+one run of the screen at tt took 1,505 s of CPU with the cell of one
+access device, and five runs of the stacked cell, one a corner, took 1,821
+to 2,070 s, all on a shared machine. The screen now takes more than
+signoff's default of 30 minutes, so its configuration allows 60. The looser integration settings that were tried would have cut
+the screen by a fifth, but they stopped with 'timestep too small' on the
+stacked cell (``doc/speed_settings.rst``). The budget stays open in
+``signoff/pending``.
+
+Earlier runs
+------------
+
+The figures below were from one ``.ci/run`` in a clean clone with an empty
 HOME, on the eight cores of this machine, at commit 121816d (the sized
 cell, the wordline gated at its driver, the new code ladder and its bench,
 the screen under Gear). GNU time around the test command gave 15,019 s of
@@ -71,8 +139,8 @@ The read bench runs every cycle at reltol 1e-4 (about a tenth more), and
 the ladder bench adds 1.3 minutes. The budget stays open in
 ``signoff/pending``.
 
-Earlier runs
-------------
+Runs before the sized read
+--------------------------
 
 The figures below were from one ``.ci/run`` in a clean clone with an empty
 HOME, on the eight cores of this machine, at commit 454be86 (the drawn leaf

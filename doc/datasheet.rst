@@ -11,7 +11,7 @@ march self-test controller walks that code downward in production to find
 weak cells and to choose the code that the part ships with.
 
 Unless a figure says otherwise it comes from the clean-clone CI run named
-in ``doc/cpu_time.rst`` (commit CIRUN), on the whole macro with sixteen extracted column
+in ``doc/cpu_time.rst`` (commit 7f55cb3), on the whole macro with sixteen extracted column
 slices and the schematic decoder, delay line, input latches and timing
 control. Corners are tt (1.20 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V,
 85 C), sf (1.08 V, 0 C) and fs (1.08 V, 85 C); ss at 85 C is given where

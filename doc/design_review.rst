@@ -284,7 +284,9 @@ names the test or run that covers it. A run named as pending is listed in
        and the datasheet quoted the lower figure.
      - medium
      - Quote the larger figure with its sample count and standard error.
-     - pending: the datasheet's integration figures
+     - the datasheet's statistical table: the macro configuration's 6.90 mV
+       at sf against the column's 6.62 mV at tt, 30 samples, standard error
+       0.91 mV
    * - 25
      - With EN 1 ns ahead of a first read at ss, 0 C, SAE fired 0.59 ns late
        and the datasheet did not state the penalty.

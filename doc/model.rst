@@ -280,7 +280,7 @@ maximum step, and gmin stepping straight away on the macro.
 Results
 -------
 
-The model bench of the clean-clone CI run of 121816d, on the extracted
+The model bench of the clean-clone CI run of 7f55cb3, on the extracted
 column with the schematic periphery, one run a corner:
 
 .. list-table::
@@ -293,95 +293,95 @@ column with the schematic periphery, one run a corner:
      - sf
      - fs
    * - transistor access (ns)
-     - 2.292
-     - 3.829
-     - 1.606
-     - 2.876
-     - 2.899
+     - 2.288
+     - 3.825
+     - 1.587
+     - 2.870
+     - 2.895
    * - model access (ns)
-     - 2.318
-     - 3.884
-     - 1.601
-     - 2.921
-     - 2.927
+     - 2.321
+     - 3.887
+     - 1.600
+     - 2.912
+     - 2.925
    * - error_pct
-     - 1.15
      - 1.44
-     - 0.32
-     - 1.57
-     - 0.95
+     - 1.62
+     - 0.84
+     - 1.47
+     - 1.04
    * - transistor differential, code 2 / code 4 (mV)
-     - 115.9 / 240.2
-     - 159.0 / 306.6
-     - 74.3 / 170.1
-     - 118.4 / 238.9
-     - 107.0 / 217.9
+     - 121.9 / 254.6
+     - 161.9 / 313.6
+     - 81.6 / 183.7
+     - 121.5 / 247.0
+     - 112.1 / 229.3
    * - model differential, code 2 / code 4 (mV)
-     - 133.1 / 251.6
-     - 161.9 / 301.5
-     - 89.1 / 168.0
-     - 133.6 / 248.5
-     - 117.3 / 221.9
+     - 140.8 / 266.6
+     - 167.9 / 311.7
+     - 93.0 / 174.4
+     - 139.0 / 258.9
+     - 124.5 / 234.6
    * - slope_transistor_mv
-     - 124.3
-     - 147.5
-     - 95.8
-     - 120.5
-     - 110.9
+     - 132.7
+     - 151.7
+     - 102.0
+     - 125.5
+     - 117.2
    * - slope_model_mv
-     - 118.5
-     - 139.6
-     - 78.9
-     - 114.9
-     - 104.6
+     - 125.7
+     - 143.8
+     - 81.3
+     - 119.9
+     - 110.0
    * - slope_error_pct
-     - 4.64
-     - 5.38
-     - 17.62
-     - 4.67
-     - 5.70
+     - 5.24
+     - 5.21
+     - 20.29
+     - 4.42
+     - 6.07
    * - read current (uA)
-     - 8.41
-     - 5.80
-     - 9.88
-     - 6.50
-     - 6.17
+     - 8.92
+     - 6.05
+     - 10.54
+     - 6.81
+     - 6.55
    * - ``C_BL``, differential / one bitline (fF)
-     - 30.0 / 26.8
-     - 29.7 / 27.0
-     - 36.2 / 26.7
-     - 30.0 / 26.9
-     - 30.2 / 26.9
+     - 30.3 / 27.0
+     - 29.8 / 27.2
+     - 37.5 / 26.9
+     - 30.1 / 27.1
+     - 30.4 / 27.1
    * - bitlines above VDD after the precharge (mV)
      - 38
-     - 34
+     - 33
      - 42
-     - 35
+     - 34
      - 34
    * - ``t_wl``, wordline at half swing (ns)
-     - 0.588
-     - 0.900
-     - 0.435
-     - 0.716
-     - 0.779
+     - 0.582
+     - 0.893
+     - 0.430
+     - 0.711
+     - 0.768
    * - wordline 10% to 90% (ns)
-     - 0.310
-     - 0.405
-     - 0.240
-     - 0.310
-     - 0.423
+     - 0.293
+     - 0.386
+     - 0.227
+     - 0.293
+     - 0.402
    * - ``t_sae`` code 0 / 2 / 4 / 5 / 7 (ns)
      - 0.70 / 1.17 / 1.60 / 1.82 / 2.25
-     - 1.13 / 1.91 / 2.63 / 3.03 / 3.71
+     - 1.13 / 1.91 / 2.63 / 3.02 / 3.73
      - 0.51 / 0.83 / 1.12 / 1.26 / 1.56
-     - 0.87 / 1.46 / 1.99 / 2.27 / 2.80
-     - 0.93 / 1.49 / 2.01 / 2.27 / 2.79
+     - 0.87 / 1.46 / 1.99 / 2.27 / 2.81
+     - 0.93 / 1.49 / 2.01 / 2.27 / 2.78
    * - ``t_out``, rising Q at code 5 (ns)
-     - 0.499
-     - 0.859
-     - 0.339
-     - 0.646
-     - 0.652
+     - 0.500
+     - 0.864
+     - 0.338
+     - 0.645
+     - 0.650
    * - ``tau`` (ps)
      - 34.1
      - 98.2
@@ -395,11 +395,11 @@ column with the schematic periphery, one run a corner:
      - 1.17
      - 1.17
    * - CPU of the run (s)
-     - 134
-     - 150
-     - 126
-     - 126
-     - 124
+     - 110
+     - 114
+     - 107
+     - 103
+     - 104
 
 
 The differentials are given as magnitudes. On this ladder code 0 fires

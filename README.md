@@ -56,7 +56,7 @@ slice are drawn, and every bench simulates their capacitance-only
 extraction; the decoder, delay line, input latches and timing control are
 still schematics with estimated wire loads. The table is the one that the
 sign-off run of `signoff/alder_margin.toml` wrote in the clean-clone CI run
-of CIRUN (all five corners, fixed-seed mismatch samples, the settings of
+of 7f55cb3 (all five corners, fixed-seed mismatch samples, the settings of
 `doc/speed_settings.rst`); `Worst` is the statistic the row names where it
 has samples. signoff calls a row "on the schematic" when any block of its
 bench is a schematic, so the read, screen, ladder and leakage rows here are
@@ -67,27 +67,27 @@ project's own.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | checkerboard read back at the default code and the codes below it | at least 3 | 3 | codes | tt | 3 | 3 | met on the schematic |
-| model access time against transistors at the same corner | at most 10 | 1.574 | % | sf | 0.317 | 1.574 | met on the schematic |
+| model access time against transistors at the same corner | at most 10 | 1.624 | % | ss | 0.837 | 1.624 | met on the schematic |
 | pattern written and read back, whole macro, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | pattern written and read back, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| read access, clock to valid data, default code, 0 C | at most 5 | 3.8423 | ns | ss | 3.8423 | 3.8423 | met on the schematic |
-| read access, clock to valid data, default code, 85 C | at most 5 | 3.7172 | ns | ss temp=85 | 3.7172 | 3.7172 | met on the schematic |
-| read access at typical, extracted | at most 3 | 2.3055 | ns | tt | 2.3055 | 2.3055 | met on the schematic (stretch) |
-| read energy per 16-bit word | at most 2 | 1.9132 | pJ | tt | 1.9132 | 1.9132 | met on the schematic |
-| read SNM, mean minus 3 sigma | at least 50 | 241.19 | mV | fs, 3sigma of 40 samples | 241.19 | 314.09 | met |
-| write trip mean, tt | at least 100, at most 900 | 371.2 | mV | tt, mean of 40 samples | 371.2 | 371.2 | met |
-| write trip sigma, tt | no limit | 14.03 | mV | tt, sigma of 40 samples | 14.03 | 14.03 | measured (stretch) |
-| write trip mean, ss | at least 100, at most 780 | 327.89 | mV | ss, mean of 40 samples | 327.89 | 327.89 | met |
-| write trip sigma, ss | no limit | 11.973 | mV | ss, sigma of 40 samples | 11.973 | 11.973 | measured (stretch) |
-| write trip mean, ff | at least 100, at most 1020 | 313.56 | mV | ff, mean of 40 samples | 313.56 | 313.56 | met |
-| write trip sigma, ff | no limit | 17.752 | mV | ff, sigma of 40 samples | 17.752 | 17.752 | measured (stretch) |
-| write trip mean, sf | at least 100, at most 780 | 309.89 | mV | sf, mean of 40 samples | 309.89 | 309.89 | met |
-| write trip sigma, sf | no limit | 12.763 | mV | sf, sigma of 40 samples | 12.763 | 12.763 | measured (stretch) |
-| write trip mean, fs | at least 100, at most 780 | 365.88 | mV | fs, mean of 40 samples | 365.88 | 365.88 | met |
-| write trip sigma, fs | no limit | 14.761 | mV | fs, sigma of 40 samples | 14.761 | 14.761 | measured (stretch) |
-| sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 7.4378 | mV | fs, sigma of 30 samples | 7.3456 | 7.4378 | met on the schematic |
-| array standby leakage | at most 400 | 1239.8 | nA | ff | 1239.8 | 1239.8 | missed, open on the schematic |
-| standby leakage per bit at 37 C | at most 300 | 102.87 | pA | tt temp=37 | 102.87 | 102.87 | met on the schematic (stretch) |
+| read access, clock to valid data, default code, 0 C | at most 5 | 3.8633 | ns | ss | 3.8633 | 3.8633 | met on the schematic |
+| read access, clock to valid data, default code, 85 C | at most 5 | 3.7318 | ns | ss temp=85 | 3.7318 | 3.7318 | met on the schematic |
+| read access at typical, extracted | at most 3 | 2.2978 | ns | tt | 2.2978 | 2.2978 | met on the schematic (stretch) |
+| read energy per 16-bit word | at most 2 | 1.9211 | pJ | tt | 1.9211 | 1.9211 | met on the schematic |
+| read SNM, mean minus 3 sigma | at least 50 | 232.13 | mV | fs, 3sigma of 40 samples | 232.13 | 368.02 | met |
+| write trip mean, tt | at least 100, at most 900 | 323.19 | mV | tt, mean of 40 samples | 323.19 | 323.19 | met |
+| write trip sigma, tt | no limit | 18.787 | mV | tt, sigma of 40 samples | 18.787 | 18.787 | measured (stretch) |
+| write trip mean, ss | at least 100, at most 780 | 248.96 | mV | ss, mean of 40 samples | 248.96 | 248.96 | met |
+| write trip sigma, ss | no limit | 19.675 | mV | ss, sigma of 40 samples | 19.675 | 19.675 | measured (stretch) |
+| write trip mean, ff | at least 100, at most 1020 | 329.81 | mV | ff, mean of 40 samples | 329.81 | 329.81 | met |
+| write trip sigma, ff | no limit | 17.125 | mV | ff, sigma of 40 samples | 17.125 | 17.125 | measured (stretch) |
+| write trip mean, sf | at least 100, at most 780 | 237.05 | mV | sf, mean of 40 samples | 237.05 | 237.05 | met |
+| write trip sigma, sf | no limit | 19.429 | mV | sf, sigma of 40 samples | 19.429 | 19.429 | measured (stretch) |
+| write trip mean, fs | at least 100, at most 780 | 338.53 | mV | fs, mean of 40 samples | 338.53 | 338.53 | met |
+| write trip sigma, fs | no limit | 17.618 | mV | fs, sigma of 40 samples | 17.618 | 17.618 | measured (stretch) |
+| sense-amplifier offset sigma on a populated bitline, untrimmed | at most 10 | 6.9047 | mV | sf, sigma of 30 samples | 6.6841 | 6.9047 | met on the schematic |
+| array standby leakage | at most 400 | 228.45 | nA | ff | 228.45 | 228.45 | met on the schematic |
+| standby leakage per bit at 37 C | at most 300 | 32.002 | pA | tt temp=37 | 32.002 | 32.002 | met on the schematic (stretch) |
 | smallest step between adjacent delay codes | at least 200 | 210.32 | ps | tt | 210.32 | 210.32 | met on the schematic |
 | code 0 is fastest, each code slower than the one below | at least 0 | 141.07 | ps | ff | 141.07 | 359.56 | met on the schematic |
 | self-checking bench of the controller around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
@@ -97,16 +97,16 @@ project's own.
 | hold slack at the slow Liberty corner, 5% derate | at least 0 | 0.287 | ns | tt | 0.287 | 0.287 | met |
 | setup slack at the fast Liberty corner, 5% derate | at least 0 | 3.0759 | ns | tt | 3.0759 | 3.0759 | met |
 | hold slack at the fast Liberty corner, 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
-| growth of the bitline differential at SAE from code 2 to code 4, model against the transistor slice | at most 15 | 17.623 | % | ff | 4.642 | 17.623 | missed, open on the schematic |
-| bitline differential gained per code, codes 1 to 5, least | at least 50 | 54.9 | mV | tt | 54.9 | 71.203 | met on the schematic |
-| bitline differential gained per code, codes 1 to 5, most | at most 100 | 76.021 | mV | ss | 63.487 | 76.021 | met on the schematic |
+| growth of the bitline differential at SAE from code 2 to code 4, model against the transistor slice | at most 15 | 20.294 | % | ff | 4.425 | 20.294 | missed on the schematic |
+| bitline differential gained per code, codes 1 to 5, least | at least 50 | 64.554 | mV | tt | 64.554 | 74.725 | met on the schematic |
+| bitline differential gained per code, codes 1 to 5, most | at most 100 | 84.627 | mV | ss | 69.273 | 84.627 | met on the schematic |
 
 One row is missed and open in `signoff/pending`: the model's growth of
 the differential from code 2 to code 4 is 20.3% below the transistors' at
 ff, after three recorded attempts on the earlier cell (`doc/attempts/`).
 The array standby leakage, 1240 nA at ff with a single long access device,
 is 228.5 nA with the stacked access path (`doc/attempts/leakage-1.rst`).
-The run ended in SIGNOFF_VERDICT.
+The run ended in SIGNOFF OPEN, with model_slope as the only open item.
 
 The same CI run signed off the drawn cells on their own:
 `signoff/bitcell.toml` (DRC, LVS, read SNM mean minus 3 sigma 232.1 mV at
@@ -118,7 +118,7 @@ resistor drawn ten times too short, and the select labels of the tap
 multiplexer's lanes 3 and 4 swapped) failed delay_step and
 delay_monotonic, and the planted logic fault (the controller's compare
 taken at the edge that issues the read) failed bist_bench. The run took
-CPUMIN CPU minutes and WALLMIN minutes on eight cores, over the 200 CPU
+250 CPU minutes and 45.1 minutes on eight cores, which two characterization runs shared, over the 200 CPU
 minutes that CI is allowed (`doc/cpu_time.rst`).
 
 Further figures of the same run (extracted column):
@@ -137,8 +137,9 @@ temperature and passive ranges (`doc/crossings.rst`), with no bit error,
 on the cell with one access device; the leakage bench ran again at the
 crossings on the stacked access path, and the array is inside its limit at
 every crossing.
-`make margin-scan CORNER=ss` passed every code from 7 to 0
-(`records/margin_scan_ss.rst`), and `make yield-sweep` at all five corners
+`make margin-scan CORNER=ss` passed every code from 7 to 0 on the cell with
+one access device (`records/margin_scan_ss.rst`); it was not run again on
+the stacked access path. `make yield-sweep` at all five corners
 finds every macro passing codes 7 to 1, with one cell at half the read
 current stopping the walk a code higher in 4% to 15% of the macros
 (`records/yield_sweep.rst`).
