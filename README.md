@@ -188,8 +188,10 @@ many macros with mismatch spreads from the block benches
 sweeps every corner, three at a time). `make characterize` measures what
 an SoC integration needs on the whole macro with the extracted columns:
 input capacitance of every pin, supply current in the idle states, standby
-leakage at every corner, set-up and hold of every input, and the first read
-after a late EN (`records/characterize.rst`). The first read after EN
+leakage at every corner (`records/characterize.rst`), and `make
+characterize-timing` the set-up and hold of every input at ss (0 C and
+85 C) and ff and the first read after a late EN
+(`records/characterize_timing.rst`). The first read after EN
 rises needs EN 3 ns ahead of its clock edge; every other input, and EN for
 later reads, needs 1 ns.
 
