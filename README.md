@@ -205,7 +205,7 @@ later reads, needs 1 ns.
 | `rtl/` | `bist.sv`, the march self-test controller |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints, timing at the slow and fast Liberty corners |
 | `model/` | `sram16x16_model.sv`, the timed real-number model of the macro (`doc/model.rst`) |
-| `bench/` | ngspice benches, one for each bench name of the limits and `ladder.sp` for the project's ladder rows; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges, `scan.toml` runs the margin scan and `characterize.toml` the characterization benches (`pin_cap.sp` and `idle_current.sp`, typed out by the scripts beside them); the model bench and the controller's bench are scripts with their SystemVerilog testbenches, and `yield.toml` draws the mismatch samples of the yield sweep |
+| `bench/` | ngspice benches, one for each bench name of the limits and `ladder.sp` for the project's ladder rows; `read.sp` and `leakage.sp` are typed out by the scripts beside them; `crossings.toml` runs them at the crossings of the ranges, `scan.toml` runs the margin scan and `characterize.toml` and `characterize_timing.toml` the characterization benches (`pin_cap.sp`, `idle_current.sp` and the set-up, hold and late-EN decks, typed out by the scripts beside them, which share `macro_deck.py`); the model bench and the controller's bench are scripts with their SystemVerilog testbenches, and `yield.toml` draws the mismatch samples of the yield sweep |
 | `measure/` | measurement code: SNM, Gaussian statistics, sensing window, and the record writers of the margin scan and the characterization |
 | `signoff/` | the locked limits (a copy, never edited), the configurations (the macro, the drawn bitcell, the drawn column) and the list of open items |
 | `tests/` | pytest tests of the measurement code, their inputs, and the planted faults |
