@@ -209,5 +209,5 @@ later reads, needs 1 ns.
 | `measure/` | measurement code: SNM, Gaussian statistics, sensing window, and the record writers of the margin scan and the characterization |
 | `signoff/` | the locked limits (a copy, never edited), the configurations (the macro, the drawn bitcell, the drawn column) and the list of open items |
 | `tests/` | pytest tests of the measurement code, their inputs, and the planted faults |
-| `doc/` | the datasheet and its curves, the model, design review, design notes, simulator settings, crossings, CPU time, energy attempts, the controller's flow |
+| `doc/` | the datasheet and its curves, the model, design review, design notes, simulator settings, crossings, CPU time, the recorded attempts at missed rows, the controller's flow |
 | `records/` | records of the make targets that run outside CI, each written by its target |
