@@ -245,7 +245,9 @@ schematic delay line loaded with sixteen sense amplifiers):
 
 Access against code at every corner, from the timed model
 (``model/sram16x16_model.sv``, parameters from the block simulations of
-the model bench at each corner):
+the model bench at each corner). Code 0 loses 16% (ss) to 74% (ff) of the
+parts in the yield sweep (``records/yield_sweep.rst``), so it is drawn as
+an open marker and gives no access time that a part can rely on:
 
 .. image:: access_codes.png
 
@@ -427,21 +429,22 @@ On transistors with the controller in the loop (screen bench, start code 5,
 floor 3) the checkerboard reads back at codes 5, 4 and 3 at every corner,
 with no bit wrong. ``make margin-scan CORNER=ss`` runs the whole walk from
 code 7 down on transistors: at ss, 1.08 V, 0 C every code from 7 to 0
-passes, so the walk ends at code 0 with no failure (``records/margin_scan_ss.rst``,
-extracted column, schematic periphery).
+passed, so the walk ended at code 0 with no failure (``records/margin_scan_ss.rst``,
+extracted column, schematic periphery). That run was made on the cell with
+one access device and has not been repeated on the stacked access path.
 
 The yield of a part against its code follows from the model with read
 currents and offsets drawn from 200 mismatch samples of the block benches,
 over 1000 macros at each corner (``records/yield_sweep.rst``). Every macro
 passes codes 7 to 1 at every corner, also with every sigma two standard
 errors wider, so the failing fraction there is below 0.3% (95% bound), and
-code 0 passes in 14% (ff) to 85% (ss) of the macros. A part with one cell
+code 0 passes in 26% (ff) to 84% (ss) of the macros. A part with one cell
 at half the nominal read current stops the walk a code higher than without
-it in 4% (ff) to 15% (ss) of the macros, and with one cell at 70% in 2% to 5%,
-because the walk has no threshold but each column's own offset. The
+it in 8% (ff) to 16% (fs) of the macros, and with one cell at 70% in 4% to
+6%, because the walk has no threshold but each column's own offset. The
 screen's guarantee is therefore the guard band that it passes: every cell
 and sense amplifier of a shipped part reads correctly two codes below the
-shipped code, which is about 120 mV of differential at tt and 145 mV at
+shipped code, which is about 130 mV of differential at tt and 155 mV at
 ss.
 
 .. image:: yield_codes.png
