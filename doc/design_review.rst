@@ -337,7 +337,8 @@ names the test or run that covers it. A run named as pending is listed in
    * - 32
      - At 15 uA each code gains 169 to 203 mV and code 5 reaches 0.69 VDD.
      - medium
-     - Read current of 6.5 to 10 uA from an access device of 0.15 by 2 to
-       3 um.
-     - the ``model`` bench's read current: 8.41 uA at tt on the extracted
-       column
+     - Read current of 6.5 to 10 uA from an access path of a 0.15 by 2.2 um
+       device and a minimum-size one in series (the long device alone
+       leaked too much in standby).
+     - the ``model`` bench's read current: 8.92 uA at tt on the extracted
+       column, with the stacked access path
