@@ -115,6 +115,36 @@ access, so a cycle without an access needs EN low. EN may stay high between
 accesses with the clock stopped, at the cost of the delay-line bias (3.9 to
 9.0 uA, see Power).
 
+A first read whose EN rises later than 3 ns ahead costs nothing at ss,
+1.08 V, 0 C down to 1 ns ahead, because the delay line's offset chain holds
+SAE until the wordline is up (late_en bench, ``signoff sim
+bench/characterize_timing.toml late_en --corner ss`` at commit 71b27d3,
+extracted column, schematic periphery, every bit read right):
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN ahead of CLK (ns)
+     - 3
+     - 2
+     - 1.5
+     - 1
+   * - access, code 5 (ns)
+     - 3.86
+     - 3.86
+     - 3.85
+     - 3.82
+   * - access, code 7 (ns)
+     - 4.55
+     - 4.57
+     - 4.55
+     - 4.53
+   * - SAE before CLK falls, code 7 (ns)
+     - 1.27
+     - 1.24
+     - 1.26
+     - 1.29
+
 Power-up
 ~~~~~~~~
 

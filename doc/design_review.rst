@@ -292,7 +292,10 @@ names the test or run that covers it. A run named as pending is listed in
        and the datasheet did not state the penalty.
      - low
      - State the penalty from a read-bench case.
-     - pending: the datasheet's integration figures
+     - the late_en bench (``bench/characterize_timing.toml``) at ss, 0 C,
+       EN 3, 2, 1.5 and 1 ns ahead at codes 5 and 7: no penalty on the
+       macro with the offset chain (3.82 to 3.86 ns at code 5), in the
+       datasheet's timing section
    * - 26
      - The project's rules script had a passing and a failing layout for
        only 4 of its 11 rules.
