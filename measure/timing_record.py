@@ -152,8 +152,8 @@ def search_result(search, figures, trials, where):
         raise RecordError(f"{where}: the trials are not 0, 1, 2 and so on ({len(found)} read)")
     first, second = found[0], found[1]
     if figures[f"{search.key}_bracketed"] != 1 or not first.passed or second.passed:
-        ends = "both ends pass" if second.passed and first.passed else "both ends fail" if not first.passed and not second.passed \
-            else "the ends pass and fail the wrong way round"
+        ends = {(True, True): "both ends pass", (False, False): "both ends fail"}.get(
+            (first.passed, second.passed), "the ends pass and fail the wrong way round")
         raise RecordError(f"{where}: the search did not bracket its edge ({ends})")
     passing = min((trial for trial in found if trial.passed), key=lambda trial: trial.margin_ps)
     failing = max((trial for trial in found if not trial.passed), key=lambda trial: trial.margin_ps)
@@ -166,7 +166,7 @@ def search_result(search, figures, trials, where):
             raise RecordError(f"{where}: the read back at the passing margin of {passing.margin_ps:g} ps failed "
                               f"({readbacks[0].cells_wrong} cells, {readbacks[0].q_wrong} bits of Q wrong)")
     elif readbacks:
-        raise RecordError(f"{where}: a read has no read back")
+        raise RecordError(f"{where}: a read search printed a read back")
     checks = [("ps", passing.skew_ps), ("fail_ps", failing.skew_ps), ("step_ps", passing.margin_ps - failing.margin_ps)]
     for name, value in checks:
         printed = figures[f"{search.key}_{name}"]
@@ -198,9 +198,8 @@ def read_run(folder, corner, bench, names):
     where = f"{corner}/{bench}"
     base = Path(folder, corner)
     deck_folder = base / bench / "spec" / bench / corner
-    paths = {name: path for name, path in [("log", deck_folder / "run.log"), ("deck", deck_folder / "run.sp"),
-                                           ("cells", deck_folder / "cells.spice"), ("time", base / f"{bench}.time"),
-                                           ("command", base / f"{bench}.log")]}
+    paths = {"log": deck_folder / "run.log", "deck": deck_folder / "run.sp", "cells": deck_folder / "cells.spice",
+             "time": base / f"{bench}.time", "command": base / f"{bench}.log"}
     for path in paths.values():
         if not path.is_file():
             raise RecordError(f"{where}: {path} is missing")
@@ -269,19 +268,21 @@ def build(folder, setup_hold=SETUP_HOLD, corners=CORNERS, leads=LATE_EN_LEADS, c
         (passing, failing), = brackets
         step, = steps
         count, = counts
-        search_words = (f"Each search starts with the two ends of its bracket, the input's source edge "
-                        f"{abs(passing):g} ps before and {abs(failing):g} ps after the clock's source edge, which "
-                        f"must pass and fail, and halves it to a final step of {step:g} ps ({count} trials).")
+        search_words = (f"Each search first runs the two ends of its bracket, the input's edge {abs(passing):g} ps "
+                        f"before and {abs(failing):g} ps after the clock's edge at their sources; the end that gives "
+                        f"the input more time must pass and the other must fail. It then halves the bracket down to a "
+                        f"step of {step:g} ps ({count} trials in all).")
     else:
-        search_words = "The bracket, final step and trial count of every search are given with it below."
+        search_words = "The bracket, final step and number of trials of every search are given below."
     lines += ["Every figure is found by bisection of one input's edge against the first rising edge of CLK, "
               "within one ngspice run for each bench, with the sources set by ``alter`` for each trial. "
-              f"{search_words} A bus moves as a whole, every bit toggling, half of them rising and half falling. "
-              "Each trial starts from the stated state at the operating point and runs one access: a read is "
-              "judged by Q and by every cell at the end of the high phase, and a write by every cell there and, "
-              "when those hold, by a read back of the written row in the next cycle. A read at the wrong code "
-              "counts as a failure when its SAE comes more than 50 ps from that of the passing end, half the "
-              "smallest code step at ff.", ""]
+              f"{search_words} A bus moves as a whole with every bit toggling, half of them rising and half "
+              "falling. Each trial starts from the stated state at the operating point and runs one access. A "
+              "read is judged by Q and by every cell just before CLK falls, and a read at the wrong code also "
+              "fails when its SAE comes more than 50 ps from that of the bracket's passing end, half the "
+              "smallest code step at ff. A write is judged by every cell just before CLK falls, and the "
+              "passing trial nearest the edge is run once more with a read back of the addressed row in the "
+              "next cycle, which must return the word that the row should hold.", ""]
     lines += ["Setup is the time from the 50% point of the input's latest bit at the macro pin to that of CLK, "
               "and hold the time from CLK to the 50% point of its earliest bit. A negative figure allows the "
               "input to change after the edge (setup) or before it (hold). The figures are the passing trials "
@@ -320,7 +321,8 @@ def build(folder, setup_hold=SETUP_HOLD, corners=CORNERS, leads=LATE_EN_LEADS, c
               "so every bit of Q toggles. EN rises at its source the given time ahead of the clock's source edge "
               "from a start with EN low and the delay-line bias off; the lead at the pins is measured between the "
               "50% points. Access is CLK to the last bit of Q at 50%, and the penalty is taken against the same "
-              f"code with EN {leads[0]:g} ns ahead.", ""]
+              f"code with EN {leads[0]:g} ns ahead. These figures replace those of the design review "
+              "(``doc/design_review.rst``), case 25, which were taken on an earlier revision of the macro.", ""]
     header = ["EN ahead (ns)", "At the pins (ns)", "Code", "Access (ns)", "Penalty (ns)", "CLK to SAE (ns)",
               "SAE before CLK falls (ns)", "Bits wrong"]
     rows = []
@@ -336,6 +338,12 @@ def build(folder, setup_hold=SETUP_HOLD, corners=CORNERS, leads=LATE_EN_LEADS, c
                          f"{value['sae_ns']:.3f}" if fired else "SAE did not fire",
                          f"{value['sae_before_fall_ns']:.3f}" if fired else "", f"{value['errors']:.0f}"])
     lines += table(header, rows) + [""]
+    penalties = [(late.figures[late_en_name(lead, code, "access_ns")] - late.figures[late_en_name(leads[0], code, "access_ns")],
+                  lead, code) for lead in leads[1:] for code in codes
+                 if late.figures[late_en_name(lead, code, "errors")] == 0 and late.figures[late_en_name(lead, code, "sae_fired")] == 1]
+    if penalties:
+        penalty, lead, code = max(penalties)
+        lines += [f"The largest penalty is {penalty:.3f} ns, at code {code} with EN {lead:g} ns ahead.", ""]
 
     lines += ["Runs", "----", "", "Each run is one ``signoff sim`` under GNU time, two at a time:", "", "::", ""]
     lines += [f"   {run.command}" for run in runs] + [""]
