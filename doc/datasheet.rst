@@ -115,6 +115,35 @@ access, so a cycle without an access needs EN low. EN may stay high between
 accesses with the clock stopped, at the cost of the delay-line bias (3.9 to
 9.0 uA, see Power).
 
+Set-up and hold of each input to the rising edge of CLK, found by
+bisection with a 10 ps step against a wrong read or a write to the wrong row
+or with wrong data (``make characterize-timing``,
+``records/characterize_timing.rst``, extracted column, schematic periphery).
+A negative set-up means that the input may still move after the edge, so
+each input needs to be steady only in a short window after the edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - set-up ss 0 C / ss 85 C / ff (ps)
+     - hold ss 0 C / ss 85 C / ff (ps)
+   * - A[3:0]
+     - -130 / -139 / -67
+     - 183 / 190 / 95
+   * - D[15:0]
+     - -389 / -399 / -187
+     - 462 / 460 / 215
+   * - WE
+     - 4 / -5 / -8
+     - 186 / 185 / 88
+   * - EN
+     - -131 / -139 / -68
+     - 182 / 191 / 96
+   * - CODE[2:0]
+     - -140 / -149 / -67
+     - 191 / 190 / 95
+
 A first read whose EN rises later than 3 ns ahead costs nothing at ss,
 1.08 V, 0 C down to 1 ns ahead, because the delay line's offset chain holds
 SAE until the wordline is up (late_en bench, ``signoff sim
@@ -169,8 +198,8 @@ Timing
      - 1 ns
    * - setup of EN before the first read after EN
      - 3 ns
-   * - hold after the falling edge
-     - 0 ns
+   * - hold to the rising edge
+     - 0.5 ns (D), 0.2 ns (every other input)
    * - access, CLK to Q at 50%, code 5, ss 1.08 V 0 C
      - 3.86 ns (limit 5 ns)
    * - access, code 5, ss 1.08 V 85 C
