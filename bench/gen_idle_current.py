@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Types out bench/idle_current.sp, the idle supply current bench: python3 bench/gen_idle_current.py > bench/idle_current.sp"""
 
-from macro_deck import checkerboard, includes, level
+from macro_deck import COLUMNS, ROWS, checkerboard, includes, level
 
-ROWS = COLUMNS = 16
 PERIOD = 10.0
 EDGE = 0.05
 DEFAULT_CODE = 5

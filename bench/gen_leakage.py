@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Types out bench/leakage.sp, the standby leakage bench: python3 bench/gen_leakage.py > bench/leakage.sp"""
 
-from macro_deck import includes
+from macro_deck import COLUMNS, ROWS, includes
 
-ROWS = COLUMNS = 16
 SETTLE = 20e-9
 WINDOW = 10e-9
 

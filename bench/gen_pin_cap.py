@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Types out bench/pin_cap.sp, the input capacitance bench: python3 bench/gen_pin_cap.py > bench/pin_cap.sp"""
 
-from macro_deck import checkerboard, includes
+from macro_deck import COLUMNS, ROWS, checkerboard, includes
 
-ROWS = COLUMNS = 16
 SOURCE_RESISTANCE = 1e3
 SETTLE = 10e-9
 WINDOW = 1e-9

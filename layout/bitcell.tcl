@@ -79,11 +79,11 @@ proc draw_bitcell {} {
     # devices
     foreach side {left right} {
         set mirror [expr {$side eq "right"}]
-        core::place $access [flip $mirror $x_bl $width] $y_access 90
+        set x_a [flip $mirror $x_bl $width]
+        core::place $access $x_a $y_access 90
         # the long device's own lower contact gives way to the short device: its contact, the
         # widened diffusion and the Metal1 over it are erased, and a plain strip of diffusion
         # runs down to the storage node's contact on the NMOS strip
-        set x_a [flip $mirror $x_bl $width]
         set y_c [expr {$y_access - $access_pitch}]
         core::clear ndiffc [expr {$x_a - 0.08}] [expr {$y_c - 0.08}] [expr {$x_a + 0.08}] [expr {$y_c + 0.08}]
         core::clear m1 [expr {$x_a - 0.2}] [expr {$y_c - 0.2}] [expr {$x_a + 0.2}] [expr {$y_c + 0.2}]
