@@ -275,6 +275,10 @@ code:
      - 481
      - 569
 
+At code 0 the latch has already decided, the wrong way, before SAE reaches
+half swing (ladder bench at tt and ss, its latch nodes read), so the code-0
+column is no read margin.
+
 The sense-enable delay, CLK to SAE, against code (delay_line bench,
 schematic delay line loaded with sixteen sense amplifiers):
 
@@ -304,9 +308,9 @@ schematic delay line loaded with sixteen sense amplifiers):
 
 Access against code at every corner, from the timed model
 (``model/sram16x16_model.sv``, parameters from the block simulations of
-the model bench at each corner). Code 0 loses 16% (ss) to 74% (ff) of the
-parts in the yield sweep (``records/yield_sweep.rst``), so it is drawn as
-an open marker and gives no access time that a part can rely on:
+the model bench at each corner). Code 0 reads wrong on every part, so it
+is drawn as an open marker and gives no access time that a part can rely
+on:
 
 .. image:: access_codes.png
 
@@ -490,18 +494,26 @@ with no bit wrong. ``make margin-scan CORNER=ss`` runs the whole walk from
 code 7 down on transistors: at ss, 1.08 V, 0 C every code from 7 to 0
 passed, so the walk ended at code 0 with no failure (``records/margin_scan_ss.rst``,
 extracted column, schematic periphery). That run was made on the cell with
-one access device and has not been repeated on the stacked access path.
+one access device and has not been repeated on the stacked access path. On
+the stacked access path code 0 fails, so a walk to floor 0 ends with a
+failure at code 0 whose ``fail_addr`` is not a weak cell, and a screen's
+floor is code 1.
 
 The yield of a part against its code follows from the model with read
 currents and offsets drawn from 200 mismatch samples of the block benches,
 over 1000 macros at each corner (``records/yield_sweep.rst``). Every macro
 passes codes 7 to 1 at every corner, also with every sigma two standard
-errors wider, so the failing fraction there is below 0.3% (95% bound), and
-code 0 passes in 26% (ff) to 84% (ss) of the macros. A part with one cell
-at half the nominal read current stops the walk a code higher than without
-it in 8% (ff) to 16% (fs) of the macros, and with one cell at 70% in 4% to
-6%, because the walk has no threshold but each column's own offset. The
-screen's guarantee is therefore the guard band that it passes: every cell
+errors wider, so the failing fraction there is below 0.3% (95% bound).
+Code 0 fails on every part: as the wordline rises, the reading access
+device couples it into the falling bitline, and the latch decides before
+the cell current has turned the differential round. Reads of the whole
+macro on transistors (extracted columns, schematic periphery, nominal
+devices, at tt, ss, ff, sf and fs; not a committed bench) return every bit
+inverted at code 0 and every bit right at codes 1 to 7. The model has no
+term for this coupling and passes code 0, so the code-0 points of the
+yield plot below are the model's alone, and the record's shares of macros that one weak cell
+stops a code higher rest on the model passing code 0 and do not hold for
+parts. The screen's guarantee is the guard band that it passes: every cell
 and sense amplifier of a shipped part reads correctly two codes below the
 shipped code, which is about 130 mV of differential at tt and 155 mV at
 ss.

@@ -5,9 +5,10 @@ The plan was reviewed before any design work by reviewers who had only the
 specification, the plan and the locked limits, and who worked concrete cases
 through it by hand. A second review of the plan added cases 10 and 11, and a
 review of the first-cut macro added cases 12 to 19. A review of the drawn
-macro added cases 20 to 27, and a review of the sized read that answers them
-added cases 28 to 32. Each
-fault below is fixed in the circuits or the controller, and the last column
+macro added cases 20 to 27, a review of the sized read that answers them
+added cases 28 to 32, and transistor reads of the whole macro at every code
+added case 33. Each fault below but case 33, which no limit names, is
+fixed in the circuits or the controller, and the last column
 names the test or run that covers it. A run named as pending is listed in
 ``signoff/pending`` until it exists.
 
@@ -345,3 +346,9 @@ names the test or run that covers it. A run named as pending is listed in
        leaked too much in standby).
      - the ``model`` bench's read current: 8.92 uA at tt on the extracted
        column, with the stacked access path
+   * - 33
+     - Code 0 reads every bit wrong on the stacked access path: the latch
+       decides on wordline coupling. The model passes it.
+     - medium
+     - None in the circuits. A screen's floor is code 1.
+     - whole-macro transistor reads, not a committed bench

@@ -569,7 +569,9 @@ fitted sigmas is walked twice more, with one cell at a random place set to
 gives the share of macros whose lowest passing code is higher with the weak
 cell, with its 95% interval. The differentials in the record (a nominal
 cell, the gain per code, a cell 6 sigma weak) come from the model itself,
-run by ``bench/model_read_tb.sv`` on the same parameters.
+run by ``bench/model_read_tb.sv`` on the same parameters. The model passes
+code 0, which the transistor macro fails (datasheet, Margin screen), so the
+record's code-0 yields and weak-cell shares are the model's alone.
 
 .. list-table::
    :header-rows: 1

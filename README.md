@@ -139,11 +139,12 @@ crossings on the stacked access path, and the array is inside its limit at
 every crossing.
 `make margin-scan CORNER=ss` passed every code from 7 to 0 on the cell with
 one access device (`records/margin_scan_ss.rst`); it was not run again on
-the stacked access path. `make yield-sweep` at all five corners, on the
-stacked access path, finds every macro passing codes 7 to 1 and 26% (ff)
-to 84% (ss) passing code 0, with one cell at half the read current stopping
-the walk a code higher in 8% to 16% of the macros and one at 70% in 4% to
-6% (`records/yield_sweep.rst`).
+the stacked access path, on which code 0 fails on every part (datasheet,
+Margin screen). `make yield-sweep` at all five corners, on the stacked
+access path, finds every macro of the model passing codes 7 to 1
+(`records/yield_sweep.rst`); its code-0 yields and its shares of macros
+that one weak cell stops a code higher are the model's alone, because the
+model passes code 0.
 
 The delay curve is from the delay_line runs of the same CI run (schematic
 delay line, `make plots`), and the picture of the drawn column from `make
