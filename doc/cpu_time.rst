@@ -2,6 +2,76 @@ CPU time
 ========
 
 The latest figures are from one ``.ci/run`` in a clean clone with an empty
+HOME, on the eight cores of this machine, at commit 376bd10, with nothing
+else running on the machine. GNU time around the test command gave 20,859 s
+of user and 122 s of system CPU, 350 CPU minutes, and the run took 48.0
+minutes (2,882 s). It ended with exit 0, SIGNOFF OPEN for the macro with
+model_slope as the only failure, and SIGNOFF PASS for the bitcell and the
+column; its table of rows is the same, figure for figure, as that of
+7f55cb3 below. The clone lay where no ``../shared/lock`` was beside it, so
+signoff compared no lock in this run; ``signoff lock`` in the working
+checkout gave LOCK PASS. The spans below run from each run's deck to the
+last line of its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Span a run
+     - Span, minutes
+   * - screen, Gear with a node shunt, 170 cycles
+     - 5
+     - 40.1 to 43.6 min
+     - 210.4
+   * - read, 38 cycles at reltol 1e-4, extracted column
+     - 6
+     - 14.1 to 16.2 min
+     - 88.6
+   * - sa_offset, eight-step bisection
+     - 150
+     - 3 to 8 s
+     - 11.5
+   * - model, block sims and a two-cycle macro read
+     - 5
+     - 117 to 146 s
+     - 10.9
+   * - delay_line
+     - 5
+     - 70 to 78 s
+     - 6.1
+   * - snm, write_trip
+     - 400
+     - under 1 s
+     - 3.3
+   * - bist_flow
+     - 1
+     - 146 s
+     - 2.4
+   * - ladder, one column slice
+     - 2
+     - 56 to 57 s
+     - 1.9
+   * - leakage, from the operating point
+     - 2
+     - 47 to 59 s
+     - 1.8
+
+Every deck and signoff configuration that CI runs is the same at 376bd10
+as at 7f55cb3 (``git diff``); since then, besides documents, records,
+pending and benches outside CI, only the generators of the read and
+leakage decks, which type out the committed decks byte for byte, and the
+bitcell's drawing script, which now places a device at a coordinate that
+it had computed the same way a line later, have changed. The rise from
+250 to 350 CPU minutes therefore does not come from the design; this run
+had the machine to itself and the run of 7f55cb3 shared it, and the cause
+of the difference was not measured. The run is over the 200 CPU minutes
+of the budget, and the budget stays open in ``signoff/pending``.
+
+Run of 7f55cb3
+--------------
+
+These figures are from one ``.ci/run`` in a clean clone with an empty
 HOME, on the eight cores of this machine, at commit 7f55cb3 (the stacked
 access path, the screen's node shunt, the leakage bench started from its
 operating point). GNU time around the test command gave 14,915 s of user
@@ -55,7 +125,7 @@ time. The screen's runs had 1,580 s of CPU after 2,128 s.
      - 49 to 57 s
      - 1.8
 
-The run is over the 200 CPU minutes of the budget, by more than the run of
+That run was over the 200 CPU minutes of the budget, by more than the run of
 f726305 (219 CPU minutes alone). The stacked access path adds two
 transistors a cell, 512 in the array, which every macro simulation carries:
 one run of the screen at tt took 1,505 s of CPU with the cell of one
@@ -63,8 +133,7 @@ access device, and five runs of the stacked cell, one a corner, took 1,821
 to 2,070 s, all on a shared machine. The screen now takes more than
 signoff's default of 30 minutes, so its configuration allows 60. The looser integration settings that were tried would have cut
 the screen by a fifth, but they stopped with 'timestep too small' on the
-stacked cell (``doc/speed_settings.rst``). The budget stays open in
-``signoff/pending``.
+stacked cell (``doc/speed_settings.rst``).
 
 Earlier runs
 ------------
