@@ -511,9 +511,9 @@ macro on transistors (extracted columns, schematic periphery, nominal
 devices, at tt, ss, ff, sf and fs; not a committed bench) return every bit
 inverted at code 0 and every bit right at codes 1 to 7. The model has no
 term for this coupling and passes code 0, so the code-0 points of the
-yield plot below are the model's alone, and the record's shares of macros that one weak cell
-stops a code higher rest on the model passing code 0 and do not hold for
-parts. The screen's guarantee is the guard band that it passes: every cell
+yield plot below are the model's alone, and the record's shares of macros
+that one weak cell stops a code higher rest on the model passing code 0
+and do not hold for parts. The screen's guarantee is the guard band that it passes: every cell
 and sense amplifier of a shipped part reads correctly two codes below the
 shipped code, which is about 130 mV of differential at tt and 155 mV at
 ss.
