@@ -1,17 +1,20 @@
 CPU time
 ========
 
-The latest figures are from one ``.ci/run`` in a clean clone with an empty
-HOME, on the eight cores of this machine, at commit 376bd10, with nothing
-else running on the machine. GNU time around the test command gave 20,859 s
-of user and 122 s of system CPU, 350 CPU minutes, and the run took 48.0
-minutes (2,882 s). It ended with exit 0, SIGNOFF OPEN for the macro with
-model_slope as the only failure, and SIGNOFF PASS for the bitcell and the
-column; its table of rows is the same, figure for figure, as that of
-7f55cb3 below. The clone lay where no ``../shared/lock`` was beside it, so
-signoff compared no lock in this run; ``signoff lock`` in the working
-checkout gave LOCK PASS. The spans below run from each run's deck to the
-last line of its log.
+The latest figures are from one ``.ci/run`` in a clean clone beside the
+project (so that ``../shared`` was there), with an empty HOME, on the eight
+cores of this machine, at commit 64b36fd, with nothing else running on the
+machine. GNU time around the test command gave 20,860 s of user and 135 s
+of system CPU, 350 CPU minutes, and the run took 49.1 minutes (2,944 s).
+It ended with exit 0, SIGNOFF OPEN for the macro with model_slope as the
+only failure, SIGNOFF PASS for the bitcell and the column, the lock item
+passed in all three, and every planted fault caught; its table of rows is
+the same, figure for figure, as that of 7f55cb3 below. An earlier run of
+376bd10 in a clone with no ``../shared`` beside it (so no lock was
+compared) took 20,859 s of user and 122 s of system CPU, also 350 CPU
+minutes, in 48.0 minutes, with the same table and verdicts. The spans
+below, of the run of 64b36fd, run from each run's deck to the last line of
+its log.
 
 .. list-table::
    :header-rows: 1
@@ -22,50 +25,50 @@ last line of its log.
      - Span, minutes
    * - screen, Gear with a node shunt, 170 cycles
      - 5
-     - 40.1 to 43.6 min
-     - 210.4
+     - 40.5 to 44.1 min
+     - 209.1
    * - read, 38 cycles at reltol 1e-4, extracted column
      - 6
-     - 14.1 to 16.2 min
-     - 88.6
-   * - sa_offset, eight-step bisection
-     - 150
-     - 3 to 8 s
-     - 11.5
+     - 11.7 to 17.0 min
+     - 86.0
    * - model, block sims and a two-cycle macro read
      - 5
-     - 117 to 146 s
-     - 10.9
+     - 153 to 177 s
+     - 13.3
+   * - sa_offset, eight-step bisection
+     - 150
+     - 2 to 9 s
+     - 11.0
    * - delay_line
      - 5
-     - 70 to 78 s
-     - 6.1
+     - 62 to 75 s
+     - 5.6
    * - snm, write_trip
      - 400
      - under 1 s
-     - 3.3
+     - 3.2
    * - bist_flow
      - 1
-     - 146 s
-     - 2.4
+     - 150 s
+     - 2.5
    * - ladder, one column slice
      - 2
-     - 56 to 57 s
-     - 1.9
+     - 61 to 63 s
+     - 2.1
    * - leakage, from the operating point
      - 2
-     - 47 to 59 s
+     - 54 to 56 s
      - 1.8
 
-Every deck and signoff configuration that CI runs is the same at 376bd10
+Every deck and signoff configuration that CI runs is the same at 64b36fd
 as at 7f55cb3 (``git diff``); since then, besides documents, records,
 pending and benches outside CI, only the generators of the read and
 leakage decks, which type out the committed decks byte for byte, and the
 bitcell's drawing script, which now places a device at a coordinate that
 it had computed the same way a line later, have changed. The rise from
-250 to 350 CPU minutes therefore does not come from the design; this run
+250 to 350 CPU minutes therefore does not come from the design; these runs
 had the machine to itself and the run of 7f55cb3 shared it, and the cause
-of the difference was not measured. The run is over the 200 CPU minutes
+of the difference was not measured. Both runs are over the 200 CPU minutes
 of the budget, and the budget stays open in ``signoff/pending``.
 
 Run of 7f55cb3

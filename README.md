@@ -119,10 +119,10 @@ multiplexer's lanes 3 and 4 swapped) failed delay_step and
 delay_monotonic, and the planted logic fault (the controller's compare
 taken at the edge that issues the read) failed bist_bench. The run took
 250 CPU minutes and 45.1 minutes on eight cores, which two characterization
-runs shared. A later clean-clone CI run of 376bd10, with the same decks and
-the machine to itself, gave the same table and verdicts and every planted
-fault caught, and took 350 CPU minutes and 48.0 minutes. Both are over the
-200 CPU minutes that CI is allowed (`doc/cpu_time.rst`).
+runs shared. A later clean-clone CI run of 64b36fd, with the same decks and
+the machine to itself, gave the same table and verdicts, the lock compared
+and every planted fault caught, and took 350 CPU minutes and 49.1 minutes.
+Both are over the 200 CPU minutes that CI is allowed (`doc/cpu_time.rst`).
 
 Further figures of the same run (extracted column):
 
